@@ -1,0 +1,46 @@
+ashtrack_lpf bias start-up
+.include spice/lpf_bias_core.spice
+.include spice/lpf_top.spice
+
+* Supply: ramp=1 rises from 0 V over 10 us, ramp=0 stands at full supply
+.param ramp=1
+vsupply vdd 0 pwl(0 {vdd*(1-ramp)} 10u {vdd})
+vsig src 0 dc 0.9
+rsrc src vin 1k
+xdut vin vout vdd 0 0 0 0 vdd lpf_top
+xload vout 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+
+* Zero-current state of the reference for the released run
+.ic v(xdut.xcore.vbn)=0 v(xdut.xcore.vbp)={vdd*(1-ramp)} v(xdut.xcore.vbpc)={vdd*(1-ramp)}
+
+* Steer only the forced-on operating point
+.nodeset v(xdut.xcore.vbn)=0.7
+
+.control
+save i(vsupply)
+
+* Forced-on reference from the operating point
+alterparam ramp=0
+reset
+tran 10n 30u
+meas tran idd_on avg i(vsupply) from=25u to=30u
+let idd_ua = -idd_on*1e6
+echo "idd_ua = $&idd_ua"
+
+* Supply ramp: judged 20 us after the ramp ends
+alterparam ramp=1
+reset
+tran 10n 30u uic
+meas tran idd_ramp avg i(vsupply) from=29.5u to=30u
+let settle_pct = 100*abs(idd_ramp/idd_on - 1)
+echo "settle_pct = $&settle_pct"
+
+* Released core at full supply: judged 20 us after release
+alterparam ramp=0
+reset
+tran 10n 20u uic
+meas tran idd_release avg i(vsupply) from=19.5u to=20u
+let settle_pct = 100*abs(idd_release/idd_on - 1)
+echo "settle_pct = $&settle_pct"
+.endc
+.end
