@@ -10,17 +10,21 @@ rsrc src vin 1k
 xdut vin vout vdd 0 0 0 0 vdd lpf_top
 xload vout 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 
-* Zero-current state of the reference for the released run
-.ic v(xdut.xcore.vbn)=0 v(xdut.xcore.vbp)={vdd*(1-ramp)} v(xdut.xcore.vbpc)={vdd*(1-ramp)}
-
-* Steer only the forced-on operating point
-.nodeset v(xdut.xcore.vbn)=0.7
+* Initial bias nodes: the zero-current state for the released run, or a state
+* near the running one for the forced-on run. Without uic the forced-on run
+* holds these nodes only while its operating point is found, then lets the
+* loop settle for 25 us before it is measured.
+.param on=0
+.param vbn_ic={on*0.7} vbp_ic={on*(vdd-0.75) + (1-on)*vdd*(1-ramp)}
+.param vbpc_ic={on*(vdd-1.05) + (1-on)*vdd*(1-ramp)}
+.ic v(xdut.xcore.vbn)={vbn_ic} v(xdut.xcore.vbp)={vbp_ic} v(xdut.xcore.vbpc)={vbpc_ic}
 
 .control
 save i(vsupply)
 
-* Forced-on reference from the operating point
+* Forced-on reference from a running operating point
 alterparam ramp=0
+alterparam on=1
 reset
 tran 10n 30u
 meas tran idd_on avg i(vsupply) from=25u to=30u
@@ -29,6 +33,7 @@ echo "idd_ua = $&idd_ua"
 
 * Supply ramp: judged 20 us after the ramp ends
 alterparam ramp=1
+alterparam on=0
 reset
 tran 10n 30u uic
 meas tran idd_ramp avg i(vsupply) from=29.5u to=30u
