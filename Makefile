@@ -4,10 +4,10 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := lpf_beta_ref lpf_rtrim lpf_startup lpf_bias_mirrors lpf_ota
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-FILTER_BENCHES := startup ac noise thd step func trim
+FILTER_BENCHES := core startup ac noise thd step func trim ota
 PYTHON ?= python3
 
-.PHONY: all netlist typ corners mc pytest signoff test clean
+.PHONY: all netlist typ corners mc ota pytest signoff test clean
 all: netlist
 
 netlist: $(NETLISTS)
@@ -25,6 +25,10 @@ typ: netlist
 corners: netlist
 	@set -e; for corner in tt ss_cold ff_hot; do \
 	  for bench in $(FILTER_BENCHES); do signoff sim signoff/lpf.toml $$bench --corner $$corner; done; done
+
+# Run the OTA deck at the typical and the slow, cold corner
+ota: netlist
+	@set -e; for corner in tt ss_cold; do signoff sim signoff/lpf.toml ota --corner $$corner; done
 
 # Run the mismatch samples of the main function
 mc: netlist

@@ -18,6 +18,7 @@ save v(vout)
 * Pass tone: two periods to settle, two to measure
 tran 5n 50u uic
 meas tran pass_pp pp v(vout) from=40u to=50u
+set pass_text = "$&pass_pp"
 
 * Stop tone: eight periods to settle, eight to measure
 alterparam tone=4meg
@@ -25,7 +26,7 @@ reset
 tran 1n 34u uic
 meas tran stop_pp pp v(vout) from=32u to=34u
 
-let rejection_db = 20*log10(pass_pp/stop_pp)
+let rejection_db = 20*log10($pass_text/stop_pp)
 echo "rejection_db = $&rejection_db"
 .endc
 .end

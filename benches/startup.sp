@@ -31,13 +31,16 @@ meas tran idd_on avg i(vsupply) from=25u to=30u
 let idd_ua = -idd_on*1e6
 echo "idd_ua = $&idd_ua"
 
+* Keep the forced-on current as text, because each tran opens a new plot
+set idd_on_text = "$&idd_on"
+
 * Supply ramp: judged 20 us after the ramp ends
 alterparam ramp=1
 alterparam on=0
 reset
 tran 10n 30u uic
 meas tran idd_ramp avg i(vsupply) from=29.5u to=30u
-let settle_pct = 100*abs(idd_ramp/idd_on - 1)
+let settle_pct = 100*abs(idd_ramp/$idd_on_text - 1)
 echo "settle_pct = $&settle_pct"
 
 * Released core at full supply: judged 20 us after release
@@ -45,7 +48,7 @@ alterparam ramp=0
 reset
 tran 10n 20u uic
 meas tran idd_release avg i(vsupply) from=19.5u to=20u
-let settle_pct = 100*abs(idd_release/idd_on - 1)
+let settle_pct = 100*abs(idd_release/$idd_on_text - 1)
 echo "settle_pct = $&settle_pct"
 .endc
 .end

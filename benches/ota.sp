@@ -1,0 +1,128 @@
+ashtrack_lpf OTA in its filter bias
+.include spice/lpf_bias_core.spice
+
+* Trim code
+.param code=8
+.param b0={code-2*floor(code/2)} b1={floor(code/2)-2*floor(code/4)}
+.param b2={floor(code/4)-2*floor(code/8)} b3={floor(code/8)}
+
+* Supplies: the OTA under test has its own ammeter
+vsupply vdd 0 {vdd}
+vota vdd vdd_ota 0
+vtrim0 trim0 0 {b0*vdd}
+vtrim1 trim1 0 {b1*vdd}
+vtrim2 trim2 0 {b2*vdd}
+vtrim3 trim3 0 {b3*vdd}
+
+* Bias core with both outputs loaded by an OTA, as in the filter
+xcore vdd 0 trim0 trim1 trim2 trim3 ib1 ib2 lpf_bias_core
+
+* OTA under test: differential AC drive about the input common mode, output
+* held at mid-supply through an ammeter
+vcm cm 0 0.9
+vinp inp cm dc 0 ac 0.5
+vinn cm inn dc 0 ac 0.5
+vout out 0 dc 0.9 ac 0
+xota vdd_ota 0 ib1 inp inn out lpf_ota
+
+* Second OTA as the integrator that follows, on the other bias output
+xnext vdd 0 ib2 n1 next next lpf_ota
+vn1 n1 0 0.9
+cnext next 0 4p
+
+.control
+save all
+let cms = vector(3)
+let cms[0] = 0.78
+let cms[1] = 0.90
+let cms[2] = 1.02
+let index = 0
+while index < 3
+  let cm_now = cms[index]
+  alter vcm dc = cm_now
+  let cm_mv = cm_now*1000
+  echo "ota: input common mode $&cm_mv mV"
+  if index = 0
+    set tag = cm078
+  end
+  if index = 1
+    set tag = cm090
+  end
+  if index = 2
+    set tag = cm102
+  end
+
+  * Bias point and saturation margin of every device
+  op
+  let idd_ota = i(vota)*1e6
+  let gm1 = @m.xota.xm1.msky130_fd_pr__nfet_01v8_lvt[gm]
+  let id1 = @m.xota.xm1.msky130_fd_pr__nfet_01v8_lvt[id]
+  let gmid1 = gm1/id1
+  let m1 = abs(@m.xota.xm1.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xota.xm1.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+  let m2 = abs(@m.xota.xm2.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xota.xm2.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+  let mt = abs(@m.xota.xmt.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xota.xmt.msky130_fd_pr__nfet_01v8[vdsat])
+  let mb = abs(@m.xota.xmb.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xota.xmb.msky130_fd_pr__nfet_01v8[vdsat])
+  let mc = abs(@m.xota.xmc.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xota.xmc.msky130_fd_pr__nfet_01v8[vdsat])
+  let mn1 = abs(@m.xota.xmn1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xota.xmn1.msky130_fd_pr__nfet_01v8[vdsat])
+  let mn2 = abs(@m.xota.xmn2.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xota.xmn2.msky130_fd_pr__nfet_01v8[vdsat])
+  let mpb = abs(@m.xota.xmpb.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xota.xmpb.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+  let mp1 = abs(@m.xota.xmp1.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xota.xmp1.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+  let mp2 = abs(@m.xota.xmp2.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xota.xmp2.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+  let mp3a = abs(@m.xota.xmp3a.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xota.xmp3a.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+  let mp3b = abs(@m.xota.xmp3b.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xota.xmp3b.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+  let mp4a = abs(@m.xota.xmp4a.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xota.xmp4a.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+  let mp4b = abs(@m.xota.xmp4b.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xota.xmp4b.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+  let mp3c = abs(@m.xota.xmp3c.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xota.xmp3c.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+  let mp3d = abs(@m.xota.xmp3d.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xota.xmp3d.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+  let mp4c = abs(@m.xota.xmp4c.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xota.xmp4c.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+  let mp4d = abs(@m.xota.xmp4d.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xota.xmp4d.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+  let tail_v = v(xota.tail)
+  echo "gmid_pair_$tag = $&gmid1"
+  echo "idd_ua_$tag = $&idd_ota"
+  echo "tail_v_$tag = $&tail_v"
+  let least = m1
+  foreach margin m1 m2 mt mb mc mn1 mn2 mpb mp1 mp2 mp3a mp3b mp4a mp4b mp3c mp3d mp4c mp4d
+    let this = $margin
+    let this_mv = this*1000
+    echo "sat_{$margin}_mv_$tag = $&this_mv"
+    if this < least
+      let least = this
+    end
+  end
+  let least_mv = least*1000
+  echo "least_sat_mv_$tag = $&least_mv"
+
+  * Transconductance and its phase, output shorted to AC ground. The phase lag
+  * at 1 MHz gives the single pole that would lag as much, which is what moves Q.
+  ac dec 20 10k 1g
+  let gm_mag = mag(i(vout))
+  let gm_ph = ph(i(vout))
+  let gm_low = gm_mag[0]
+  let gm_phase = gm_ph[40]
+  let at_hz = real(frequency[40])
+  echo "ota: phase read at $&at_hz Hz"
+  let gm_phase_deg = gm_phase*180/pi
+  let gm_pole_mhz = 1/tan(-gm_phase)
+  let gm_uav = gm_low*1e6
+  echo "gm_uav_$tag = $&gm_uav"
+  echo "gm_phase_deg_$tag = $&gm_phase_deg"
+  echo "gm_pole_mhz_$tag = $&gm_pole_mhz"
+  set gm_text = "$&gm_low"
+
+  * Output conductance with the inputs at AC ground
+  alter vout ac = 1
+  alter vinp ac = 0
+  alter vinn ac = 0
+  ac lin 1 10k 10k
+  let go_now = -real(i(vout))
+  let go_uav = go_now*1e6
+  let gain_db = 20*log10($gm_text/go_now)
+  echo "go_uav_$tag = $&go_uav"
+  echo "gain_db_$tag = $&gain_db"
+  alter vout ac = 0
+  alter vinp ac = 0.5
+  alter vinn ac = 0.5
+  let index = index + 1
+end
+.endc
+.end
