@@ -1,13 +1,15 @@
 Design review
 =============
 
-The plan of the filter was reviewed before design work by reading and hand
-calculation against the specification, the locked limits and the PDK's model
-parameters. A second reading of the plan added the last two findings. Nothing in
-either reading was simulated. The table keeps each finding with its failing
+The plan of the filter was read and checked by hand calculation against the
+specification, the locked limits and the PDK's model parameters before design
+work, and a second reading of the plan added the last two findings. Neither
+reading simulated anything. The table keeps each finding with its failing
 case, its severity, the fix now in the circuit or the benches, and the test or
-run that covers it. The status column says whether that test or run exists in
-this project yet.
+run that covers it. The last column says whether that test or run exists yet
+and, where it has run, what it gave. Figures come from the schematic netlists,
+from the sign-off run (``signoff run signoff/lpf.toml``) or from ``make ota``
+as named.
 
 .. list-table::
    :header-rows: 1
@@ -26,8 +28,9 @@ this project yet.
      - The pair runs at gm/Id of at most 8 at tt and 27 C, which leaves about
        135 mV in the worst case. The input_bound row runs at -40, 27 and
        125 C at every corner.
-     - The ``ota`` bench prints the pair's gm/Id at every corner (exists). The
-       swing bench with the bound beside gm/Id does not exist yet and is on the
+     - The ``ota`` deck prints the pair's gm/Id (exists, ``make ota``): 7.62
+       at tt and 0.90 V, 8.58 at ss_cold, both at the trimmed code. The swing
+       bench with the bound beside gm/Id does not exist yet and is on the
        pending list.
    * - DR-2
      - A second OTA pole at fp raises the cutoff by about 1.45 f0/fp, +2.9% at
@@ -37,8 +40,9 @@ this project yet.
      - The OTA's second pole is held at 50 MHz or more. The model will take the
        magnitude and phase of Gm at 1 MHz, the OTA capacitances, and C1 and C2
        from the netlist.
-     - The ``ota`` bench prints the excess phase of Gm at 1 MHz at every corner
-       (exists). The model bench and its self-test with a pole at 30 f0 do not
+     - The ``ota`` deck prints the phase of Gm at 1 MHz (exists, ``make
+       ota``): -0.94 degrees at tt, a single pole at 61 MHz, and 73 MHz at
+       ss_cold. The model bench and its self-test with a pole at 30 f0 do not
        exist yet and are on the pending list.
    * - DR-3
      - Equal resistor steps left code 8 off centre, so ff_hot ran out of range
@@ -49,8 +53,12 @@ this project yet.
        near 0.98 MHz, R_lsb is about 3.6% of R at code 8, and every bypass
        switch stays under 2% of R_lsb.
      - The ``trim`` bench prints its code at every corner and temperature
-       (exists). The 16-code sweep at both passive extremes in
-       ``make crossings`` does not exist yet and is on the pending list.
+       (exists). It first found code 8 at 0.93 MHz and ss_cold out of range
+       at code 15, so R was resized (see the note Trim range off centre). The
+       sign-off run now picks codes 9, 14 and 1 at tt, ss_cold and ff_hot,
+       with code 8 at 0.985 MHz at tt. The 16-code sweep at both passive
+       extremes in ``make crossings`` does not exist yet and is on the pending
+       list.
    * - DR-4
      - With every node at 0 V a dead reference settles to its own zero final
        value, so a bench that judges settling against the run's own end reads
@@ -58,8 +66,10 @@ this project yet.
      - Medium
      - The ``startup`` bench judges a supply ramp and a release from the
        zero-current state at full supply against a separate forced-on run.
-     - The ``startup`` bench (exists). The planted start-up slip that must fail
-       settle at every corner does not exist yet and is on the pending list.
+     - The ``startup`` bench (exists) reads under 0.001% at every corner in the
+       sign-off run. The planted start-up slip (the injector's gate tied to
+       vss) fails settle there, through the released-core transient, which
+       reads 99.999% at tt, while the ramp alone still starts the core.
    * - DR-5
      - The bound goes as 2/(gm/Id) and does not depend on B, and the 27 C
        re-trim restores a halved tail, so those planted OTA slips would go
@@ -84,9 +94,12 @@ this project yet.
      - The pair sits in its own p-well with the body on the common source, the
        tail is a weak-inversion device, and the mirrors are pfet_01v8_lvt with
        Vsg of at most 1.1 V.
-     - The ``ota`` bench prints the least Vds - Vdsat at input common mode
-       0.78, 0.90 and 1.02 V (exists, run at ss_cold), and the ``thd`` bench
-       runs at ss_cold (exists).
+     - The ``ota`` deck prints each device's Vds - Vdsat at input common mode
+       0.78, 0.90 and 1.02 V (exists, ``make ota``). At ss_cold and its trimmed
+       code every device is saturated, but the tail keeps 41 mV, only 3 mV
+       above Vdsat, at 0.78 V, and the pair's Vgs is 0.74 V. That part of the
+       fix is not met and is on the pending list. The ``thd`` bench reads
+       -48.5 dBc at ss_cold in the sign-off run.
    * - DR-8
      - THD, noise, peaking and overshoot were judged at code 8. At ss_cold the
        trimmed filter needs about 1.3 times the Gm and 1.7 times the current,
@@ -96,7 +109,11 @@ this project yet.
      - The ``ac``, ``thd``, ``noise`` and ``step`` benches run the same 27 C
        code search as the ``trim`` bench and then simulate the corner at the
        chosen code. Code 8 is kept for the untrimmed cutoff only.
-     - The four benches print the code they ran at (exist).
+     - The four benches print the code they ran at (exist). The case held:
+       at ss_cold the trimmed code 14 takes the OTA tail from 82 mV at code 8
+       to 41 mV at a 0.78 V input (``make ota``). The sign-off run judges THD
+       (-48.5 dBc), noise (164.5 uVrms at ff_hot), peaking and overshoot at
+       the trimmed codes.
    * - DR-9
      - No run checks the drawn bias core or puts its extraction into the
        cutoff row, so a layout with a shorted or misrouted trim strip would
