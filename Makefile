@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 FILTER_BENCHES := core startup ac noise thd step func trim ota
 PYTHON ?= python3
 
-.PHONY: all netlist typ corners mc ota pytest signoff test clean
+.PHONY: all netlist typ corners mc ota pytest signoff pending test clean
 all: netlist
 
 netlist: $(NETLISTS)
@@ -41,7 +41,12 @@ pytest:
 signoff: netlist
 	@set -e; for config in $(CONFIGS); do signoff run $$config; done
 
-test: signoff pytest
+# Print every item that is still open
+pending:
+	@echo "Open items (signoff/pending):"
+	@cat signoff/pending
+
+test: signoff pytest pending
 
 clean:
 	rm -rf build

@@ -85,3 +85,11 @@ Vgs of at most 0.68 V. Gm falls 8% at that input level against its value at
 0.90 V. The thd bench still reads -48.5 dBc at ss_cold, but the input bound
 will carry the cost, and this item stays on the pending list until the swing
 bench judges it.
+
+One longer input pair was tried on the netlists only. Drawing the reference
+devices and the pair at L = 4 um and W = 1.4 um, the same W/L, lowers their
+threshold, so at ss_cold the tail keeps 65 mV (27 mV above Vdsat) at 0.78 V
+and THD improves to -51.8 dBc. The larger gate area, however, moves the
+single pole of Gm's phase to 51 MHz at tt and 43 MHz at ff_hot, below the
+50 MHz budget, and gm/Id at ss_cold rises to 9.06. The schematic keeps
+L = 2 um until the mirror capacitance can be cut to pay for that area.
