@@ -8,6 +8,8 @@ import sys
 
 import numpy
 
+from trimmed import TrimError, read_columns
+
 FUNDAMENTAL_HZ = 200e3
 HARMONICS = range(2, 10)
 
@@ -22,25 +24,10 @@ class ThdError(Exception):
 
 def read_samples(path):
     """Return the time and value columns that ngspice's wrdata wrote."""
-    if not os.path.isfile(path):
-        raise ThdError(f"{path}: no such file")
-    times = []
-    values = []
-    with open(path) as stream:
-        for number, line in enumerate(stream, start=1):
-            fields = line.split()
-            if not fields:
-                continue
-            try:
-                if len(fields) != 2:
-                    raise ValueError
-                time, value = (float(field) for field in fields)
-            except ValueError:
-                raise ThdError(f"{path}:{number}: expected two numbers, read {line.strip()!r}")
-            if not (math.isfinite(time) and math.isfinite(value)):
-                raise ThdError(f"{path}:{number}: value is not finite")
-            times.append(time)
-            values.append(value)
+    try:
+        times, values = read_columns(path)
+    except TrimError as error:
+        raise ThdError(str(error))
     return numpy.array(times), numpy.array(values)
 
 
