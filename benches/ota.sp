@@ -58,33 +58,24 @@ while index < 3
   let gm1 = @m.xota.xm1.msky130_fd_pr__nfet_01v8_lvt[gm]
   let id1 = @m.xota.xm1.msky130_fd_pr__nfet_01v8_lvt[id]
   let gmid1 = gm1/id1
-  let m1 = abs(@m.xota.xm1.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xota.xm1.msky130_fd_pr__nfet_01v8_lvt[vdsat])
-  let m2 = abs(@m.xota.xm2.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xota.xm2.msky130_fd_pr__nfet_01v8_lvt[vdsat])
-  let mt = abs(@m.xota.xmt.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xota.xmt.msky130_fd_pr__nfet_01v8[vdsat])
-  let mb = abs(@m.xota.xmb.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xota.xmb.msky130_fd_pr__nfet_01v8[vdsat])
-  let mc = abs(@m.xota.xmc.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xota.xmc.msky130_fd_pr__nfet_01v8[vdsat])
-  let mn1 = abs(@m.xota.xmn1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xota.xmn1.msky130_fd_pr__nfet_01v8[vdsat])
-  let mn2 = abs(@m.xota.xmn2.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xota.xmn2.msky130_fd_pr__nfet_01v8[vdsat])
-  let mpb = abs(@m.xota.xmpb.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xota.xmpb.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-  let mp1 = abs(@m.xota.xmp1.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xota.xmp1.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-  let mp2 = abs(@m.xota.xmp2.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xota.xmp2.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-  let mp3a = abs(@m.xota.xmp3a.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xota.xmp3a.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-  let mp3b = abs(@m.xota.xmp3b.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xota.xmp3b.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-  let mp4a = abs(@m.xota.xmp4a.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xota.xmp4a.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-  let mp4b = abs(@m.xota.xmp4b.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xota.xmp4b.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-  let mp3c = abs(@m.xota.xmp3c.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xota.xmp3c.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-  let mp3d = abs(@m.xota.xmp3d.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xota.xmp3d.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-  let mp4c = abs(@m.xota.xmp4c.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xota.xmp4c.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-  let mp4d = abs(@m.xota.xmp4d.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xota.xmp4d.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+  foreach device xm1 xm2
+    let sat_{$device} = abs(@m.xota.{$device}.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xota.{$device}.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+  end
+  foreach device xmt xmb xmc xmn1 xmn2
+    let sat_{$device} = abs(@m.xota.{$device}.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xota.{$device}.msky130_fd_pr__nfet_01v8[vdsat])
+  end
+  foreach device xmpb xmp1 xmp2 xmp3a xmp3b xmp4a xmp4b xmp3c xmp3d xmp4c xmp4d
+    let sat_{$device} = abs(@m.xota.{$device}.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xota.{$device}.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+  end
   let tail_v = v(xota.tail)
   echo "gmid_pair_$tag = $&gmid1"
   echo "idd_ua_$tag = $&idd_ota"
   echo "tail_v_$tag = $&tail_v"
-  let least = m1
-  foreach margin m1 m2 mt mb mc mn1 mn2 mpb mp1 mp2 mp3a mp3b mp4a mp4b mp3c mp3d mp4c mp4d
-    let this = $margin
+  let least = sat_xm1
+  foreach device xm1 xm2 xmt xmb xmc xmn1 xmn2 xmpb xmp1 xmp2 xmp3a xmp3b xmp4a xmp4b xmp3c xmp3d xmp4c xmp4d
+    let this = sat_{$device}
     let this_mv = this*1000
-    echo "sat_{$margin}_mv_$tag = $&this_mv"
+    echo "sat_{$device}_mv_$tag = $&this_mv"
     if this < least
       let least = this
     end
@@ -92,22 +83,21 @@ while index < 3
   let least_mv = least*1000
   echo "least_sat_mv_$tag = $&least_mv"
 
-  * Transconductance and its phase, output shorted to AC ground. The phase lag
-  * at 1 MHz gives the single pole that would lag as much, which is what moves Q.
-  ac dec 20 10k 1g
-  let gm_mag = mag(i(vout))
-  let gm_ph = ph(i(vout))
-  let gm_low = gm_mag[0]
-  let gm_phase = gm_ph[40]
-  let at_hz = real(frequency[40])
-  echo "ota: phase read at $&at_hz Hz"
-  let gm_phase_deg = gm_phase*180/pi
-  let gm_pole_mhz = 1/tan(-gm_phase)
+  * Transconductance at 10 kHz, output shorted to AC ground
+  ac lin 1 10k 10k
+  let gm_low = mag(i(vout))
   let gm_uav = gm_low*1e6
   echo "gm_uav_$tag = $&gm_uav"
+  set gm_text = "$&gm_low"
+
+  * Phase of Gm at 1 MHz. The lag gives the single pole that would lag as
+  * much, which is what moves Q.
+  ac lin 1 1meg 1meg
+  let gm_phase = ph(i(vout))
+  let gm_phase_deg = gm_phase*180/pi
+  let gm_pole_mhz = 1/tan(-gm_phase)
   echo "gm_phase_deg_$tag = $&gm_phase_deg"
   echo "gm_pole_mhz_$tag = $&gm_pole_mhz"
-  set gm_text = "$&gm_low"
 
   * Output conductance with the inputs at AC ground
   alter vout ac = 1
