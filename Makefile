@@ -1,13 +1,15 @@
 # ashtrack_lpf build and checks
 
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
-CELLS := lpf_beta_ref lpf_rtrim lpf_startup lpf_bias_mirrors lpf_ota
-NETLISTS := $(CELLS:%=build/netlist/%.spice)
+CORE_LEAVES := lpf_beta_ref lpf_rtrim lpf_startup lpf_bias_mirrors
+CELLS := $(CORE_LEAVES) lpf_ota
+CORE_PARTS := spice/lpf_bias_core.spice $(CORE_LEAVES:%=build/netlist/%.spice)
+NETLISTS := $(CELLS:%=build/netlist/%.spice) build/netlist/lpf_bias_core.spice
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 FILTER_BENCHES := core startup ac noise thd step func trim ota
 PYTHON ?= python3
 
-.PHONY: all netlist typ corners mc ota pytest signoff pending test clean
+.PHONY: all netlist typ corners mc sigma crossings pex ota pytest signoff pending test clean
 all: netlist
 
 netlist: $(NETLISTS)
@@ -18,21 +20,87 @@ build/netlist/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o build/netlist -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "no subcircuit $* in $@"; rm -f $@; exit 1; }
 
-# Run the whole filter at one corner or all three
-typ: netlist
-	@set -e; for bench in $(FILTER_BENCHES); do signoff sim signoff/lpf.toml $$bench --corner tt; done
+# Join the bias core's SPICE level and its four leaves into one cell
+build/netlist/lpf_bias_core.spice: $(CORE_PARTS)
+	@mkdir -p build/netlist
+	@{ echo "* Written by make from $(CORE_PARTS)"; \
+	  for part in $(CORE_PARTS); do echo; cat $$part; done; } > $@.tmp
+	@mv $@.tmp $@
+	@echo "wrote $@"
 
+# Manual runs outside CI: JOBS cores, each target in its own folder under OUT
+JOBS ?= 8
+OUT ?= build/signoff
+SAMPLES ?= 10
+SIGMA_SAMPLES ?= 20
+SIM = signoff sim -j $(JOBS)
+SUMMARY = $(PYTHON) tools/summary.py
+CORNERS := tt,ss_cold,ff_hot
+CROSSINGS := ss_cold,ff_hot_low_supply,ss_cold_low_rc,ss_hot_low_rc,ff_cold_high_rc,ff_hot_high_rc
+
+NOMINAL_BENCHES := core startup func ac noise thd step
+NOMINAL_FIGURES := core.iref_ua startup.settle_pct startup.idd_ua func.rejection_db ac.cutoff_mhz \
+  ac.peaking_db noise.noise_uvrms thd.thd_dbc step.overshoot_pct trim.cutoff_mhz trim.untrimmed_mhz trim.code
+TYPICAL_BENCHES := core startup ac noise thd trim
+TYPICAL_FIGURES := core.iref_ua startup.settle_pct startup.idd_ua ac.cutoff_mhz ac.peaking_db \
+  noise.noise_uvrms thd.thd_dbc trim.cutoff_mhz trim.untrimmed_mhz trim.code
+SIGMA_FIGURES := core.iref_ua trim.untrimmed_mhz
+CROSSING_BENCHES := core startup start_supply ota trim
+CROSSING_FIGURES := core.iref_ua core.ib1_code0_ua core.ib1_code15_ua startup.settle_pct \
+  'start_supply.start_vdd_code*_v' 'ota.least_sat_mv_*' trim.cutoff_mhz trim.code
+CROSSING_RULES := --require 'dead bias:core.*_ua>=0.2' --require 'dead bias:startup.settle_pct<=5' \
+  --require 'start above the lowest supply:start_supply.start_vdd_code*_v<=1.62' \
+  --require 'unsaturated OTA device:ota.least_sat_mv_*>=0' \
+  --require 'trim code at an end of its range:ota.code>=1' --require 'trim code at an end of its range:ota.code<=14' \
+  --require 'trim code at an end of its range:trim.code>=1' --require 'trim code at an end of its range:trim.code<=14'
+
+# Run the whole filter at the typical corner
+typ: netlist
+	$(SIM) --out $(OUT)/typ signoff/lpf.toml $(FILTER_BENCHES) --corner tt
+
+# Run the nominal set at the three corners, the trim bench at every temperature
 corners: netlist
-	@set -e; for corner in tt ss_cold ff_hot; do \
-	  for bench in $(FILTER_BENCHES); do signoff sim signoff/lpf.toml $$bench --corner $$corner; done; done
+	@status=0; \
+	$(SIM) --out $(OUT)/corners signoff/lpf.toml $(NOMINAL_BENCHES) --corner $(CORNERS) --samples 0 || status=1; \
+	$(SIM) --out $(OUT)/corners_trim signoff/lpf.toml trim --corner $(CORNERS) --samples 0 --at temp=-40,27,125 || status=1; \
+	$(SUMMARY) $(OUT)/corners $(OUT)/corners_trim $(NOMINAL_FIGURES:%=--figure %) || status=1; \
+	if [ $$status -ne 0 ]; then echo "corners: a run or the summary failed, see above"; fi; \
+	exit $$status
 
 # Run the OTA deck at the typical and the slow, cold corner
 ota: netlist
-	@set -e; for corner in tt ss_cold; do signoff sim signoff/lpf.toml ota --corner $$corner; done
+	$(SIM) --out $(OUT)/ota signoff/lpf.toml ota --corner tt,ss_cold
 
-# Run the mismatch samples of the main function
+# Run the typical set over the fixed mismatch seeds at every corner
 mc: netlist
-	signoff sim signoff/lpf.toml func --corner tt --samples 10
+	@status=0; \
+	$(SIM) --out $(OUT)/mc signoff/lpf.toml $(TYPICAL_BENCHES) --corner $(CORNERS) --samples $(SAMPLES) || status=1; \
+	$(SUMMARY) $(OUT)/mc $(TYPICAL_FIGURES:%=--figure %) || status=1; \
+	if [ $$status -ne 0 ]; then echo "mc: a run or the summary failed, see above"; fi; \
+	exit $$status
+
+# Spread of the reference current and the untrimmed cutoff at tt and 27 C
+sigma: netlist
+	@status=0; \
+	$(SIM) --out $(OUT)/sigma signoff/lpf.toml core trim --corner tt --samples $(SIGMA_SAMPLES) --at temp=27 || status=1; \
+	$(SUMMARY) $(OUT)/sigma $(SIGMA_FIGURES:%=--figure %) || status=1; \
+	if [ $$status -ne 0 ]; then echo "sigma: a run or the summary failed, see above"; fi; \
+	exit $$status
+
+# Run each block's shortest bench at the crossings, outside CI
+crossings: netlist
+	@status=0; \
+	$(SIM) --out $(OUT)/crossings crossings/lpf_crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 || status=1; \
+	$(SUMMARY) $(OUT)/crossings $(CROSSING_FIGURES:%=--figure %) $(CROSSING_RULES) || status=1; \
+	if [ $$status -ne 0 ]; then echo "crossings: a run failed or a crossing missed, see above"; fi; \
+	exit $$status
+
+# Trim bench on the extracted and on the schematic bias core
+pex: netlist
+	@$(PYTHON) tools/pex.py layout signoff/lpf.toml
+	$(SIM) --out $(OUT)/pex_extracted signoff/lpf.toml trim --corner tt --samples 0
+	$(SIM) --out $(OUT)/pex_schematic signoff/lpf.toml trim --corner tt --samples 0 --schematic
+	@$(PYTHON) tools/pex.py compare $(OUT)/pex_extracted $(OUT)/pex_schematic
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -1,5 +1,4 @@
 ashtrack_lpf passband response
-.include spice/lpf_bias_core.spice
 .include spice/lpf_top.spice
 
 * Trim code

@@ -1,5 +1,4 @@
 ashtrack_lpf bias core currents
-.include spice/lpf_bias_core.spice
 
 * Trim code
 .param code=8

@@ -1,5 +1,4 @@
 ashtrack_lpf power-up and tone rejection
-.include spice/lpf_bias_core.spice
 .include spice/lpf_top.spice
 
 * Tone under test

@@ -1,5 +1,4 @@
 ashtrack_lpf OTA in its filter bias
-.include spice/lpf_bias_core.spice
 
 * Trim code
 .param code=8

@@ -1,5 +1,4 @@
 ashtrack_lpf bias start-up
-.include spice/lpf_bias_core.spice
 .include spice/lpf_top.spice
 
 * Supply: ramp=1 rises from 0 V over 10 us, ramp=0 stands at full supply

@@ -115,6 +115,13 @@ def test_log_with_failure(case):
         trimmed.check_log((CASES / case).read_text(), -40 if case.startswith("step") else 27)
 
 
+def test_log_failure_names_its_line():
+    with pytest.raises(TrimError, match=r"ngspice reported: Error: measure  vdd_90  find\(AT\) : out of interval"):
+        trimmed.check_log((CASES / "start_supply_dead.log").read_text(), -40)
+    with pytest.raises(TrimError, match=r"ngspice reported: meas tran v_after avg v\(vout\) from=10u to=12u failed!"):
+        trimmed.check_log((CASES / "step_failed_meas.log").read_text(), -40)
+
+
 def test_figures():
     found = trimmed.figures((CASES / "step_ok.log").read_text())
     assert found == [("v_before", "8.999994e-01"), ("v_after", "9.199993e-01"),
@@ -214,6 +221,31 @@ def test_resolve_includes(tmp_path):
         trimmed.resolve_includes([".include spice/lpf_bias_core.spice"], tmp_path)
 
 
+# Cells that signoff supplies
+
+def test_check_cells_passes_instances_and_other_names(tmp_path):
+    lines = ["* .subckt lpf_ota is supplied", "xcore vdd vss t0 t1 t2 t3 ib1 ib2 lpf_bias_core",
+             ".subckt lpf_ota_probe a b", ".ends", ".subckt lpf_top vin vout"]
+    trimmed.check_cells(lines, tmp_path / "deck.sp", tmp_path)
+
+
+@pytest.mark.parametrize("line", [".subckt lpf_bias_core vdd vss", "  .SUBCKT Lpf_Ota vdd vss ib inp inn out",
+                                  ".subckt lpf_startup vdd vss vbn vbp"])
+def test_check_cells_refuses_definition(tmp_path, line):
+    with pytest.raises(TrimError, match="deck.sp:2 defines"):
+        trimmed.check_cells(["* deck", line], tmp_path / "deck.sp", tmp_path)
+
+
+def test_check_cells_follows_includes(tmp_path):
+    (tmp_path / "spice").mkdir()
+    shutil.copy(CASES / "old_leaves.spice", tmp_path / "spice")
+    shutil.copy(CASES / "old_rtrim.spice", tmp_path / "spice")
+    with pytest.raises(TrimError, match=r"old_rtrim.spice:2 defines LPF_RTRIM"):
+        trimmed.check_cells([".include spice/old_leaves.spice"], tmp_path / "benches" / "deck.sp", tmp_path)
+    with pytest.raises(TrimError, match="missing"):
+        trimmed.check_cells([".include spice/lost.spice"], tmp_path / "benches" / "deck.sp", tmp_path)
+
+
 def test_compose_overrides_follow_header():
     text = trimmed.compose("title", "/run/header.spice", "/run/cells.spice", ["x"], [".control", ".endc"], temp=27, vdd=1.8)
     assert text.splitlines() == ["title", ".include /run/header.spice", ".temp 27", ".param vdd=1.8",
@@ -232,8 +264,7 @@ def project(tmp_path):
     (root / "benches").mkdir(parents=True)
     (root / "spice").mkdir()
     shutil.copy(ROOT / "benches" / "trim.cir", root / "benches")
-    for name in ("lpf_bias_core.spice", "lpf_top.spice"):
-        (root / "spice" / name).write_text("* empty\n")
+    shutil.copy(CASES / "top_only.spice", root / "spice" / "lpf_top.spice")
     (root / "benches" / "peak.sp").write_text(DECK.replace("tran 1n 1u", "ac dec 10 1k 1meg"))
     run = tmp_path / "run"
     run.mkdir()
@@ -296,3 +327,40 @@ def test_script_needs_environment(project):
     result = run_script(root, environment, "trim")
     assert result.returncode != 0
     assert "SIGNOFF_HEADER" in result.stderr
+
+
+def no_simulation(run):
+    return not any(run.glob("*.sp")) and not any(run.glob("*.log"))
+
+
+def test_script_refuses_deck_defining_core(project):
+    root, run, environment = project
+    shutil.copy(CASES / "deck_defines_core.sp", root / "benches")
+    result = run_script(root, environment, "benches/deck_defines_core.sp")
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert "deck_defines_core.sp:3 defines lpf_bias_core" in result.stderr
+    assert no_simulation(run)
+
+
+def test_script_refuses_included_leaf(project):
+    root, run, environment = project
+    shutil.copy(CASES / "deck_includes_leaves.sp", root / "benches")
+    shutil.copy(CASES / "old_leaves.spice", root / "spice")
+    shutil.copy(CASES / "old_rtrim.spice", root / "spice")
+    result = run_script(root, environment, "benches/deck_includes_leaves.sp")
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert "old_rtrim.spice:2 defines LPF_RTRIM" in result.stderr
+    assert no_simulation(run)
+
+
+def test_script_trim_refuses_top_defining_ota(project):
+    root, run, environment = project
+    with open(root / "spice" / "lpf_top.spice", "a") as stream:
+        stream.write(".subckt lpf_ota vdd vss ib inp inn out\n.ends lpf_ota\n")
+    result = run_script(root, environment, "trim")
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert "lpf_top.spice:7 defines lpf_ota" in result.stderr
+    assert no_simulation(run)

@@ -27,11 +27,19 @@ FIGURE = re.compile(rf"^\s*([A-Za-z_]\w*)\s*=\s*({NUMBER})(?:\s|$)")
 TEMPERATURE = re.compile(rf"Doing analysis at TEMP = ({NUMBER})")
 SUPPLY = re.compile(rf"^\s*v\(vdd\)\s*=\s*({NUMBER})\s*$", re.MULTILINE)
 FAILURE = re.compile(
-    r"^\s*(?:error|fatal)\b|failed!|timestep too small|simulation\(s\) aborted",
+    r"^[ \t]*(?:error|fatal)\b|failed!|timestep too small|simulation\(s\) aborted",
     re.IGNORECASE | re.MULTILINE,
 )
+ERROR_PREFIX = "trimmed: error: "
 CODE_PARAM = re.compile(r"^\s*\.param\s+code\s*=\s*\S+\s*$", re.IGNORECASE)
 INCLUDE = re.compile(r"^(\s*\.include\s+)(['\"]?)([^'\"\s]+)\2\s*$", re.IGNORECASE)
+SUBCKT = re.compile(r"^\s*\.subckt\s+(\S+)", re.IGNORECASE)
+INCLUDED = re.compile(r"^\s*\.(?:include|inc)\s+(['\"]?)([^'\"\s]+)\1\s*$", re.IGNORECASE)
+LIBRARY = re.compile(r"^\s*\.lib\s+(['\"]?)([^'\"\s]+)\1\s+\S+\s*$", re.IGNORECASE)
+
+# Cells that signoff supplies through $SIGNOFF_NETLIST, extracted or schematic.
+# A deck that defines one of them again would simulate its own copy.
+SUPPLIED_CELLS = ("lpf_bias_core", "lpf_beta_ref", "lpf_rtrim", "lpf_startup", "lpf_bias_mirrors", "lpf_ota")
 
 
 class TrimError(Exception):
@@ -92,6 +100,28 @@ def resolve_includes(lines, root):
             line = f"{match.group(1)}{path}"
         resolved.append(line)
     return resolved
+
+
+def check_cells(lines, origin, root, visited=None, first=1):
+    """Raise if the lines, or any file that they include, define a cell that signoff supplies."""
+    visited = set() if visited is None else visited
+    for number, line in enumerate(lines, start=first):
+        match = SUBCKT.match(line)
+        if match and match.group(1).lower() in SUPPLIED_CELLS:
+            raise TrimError(f"{origin}:{number} defines {match.group(1)}, which signoff supplies from the "
+                            f"bench's cell list; remove it so that the listed netlist is simulated")
+        match = INCLUDED.match(line) or LIBRARY.match(line)
+        if not match:
+            continue
+        name = match.group(2)
+        places = [Path(name)] if os.path.isabs(name) else [Path(origin).parent / name, Path(root, name)]
+        path = next((place.resolve() for place in places if place.is_file()), None)
+        if path is None:
+            raise TrimError(f"{origin}:{number}: included file {name} is missing")
+        if path in visited:
+            continue
+        visited.add(path)
+        check_cells(path.read_text(errors="replace").splitlines(), path, root, visited)
 
 
 def compose(title, header, cells, netlist, control, temp=None, vdd=None):
@@ -256,8 +286,13 @@ class Runner:
         self.simulator = environment.get("NGSPICE", "ngspice")
 
     def deck(self, path):
-        with open(Path(self.root, path)) as stream:
-            title, netlist, control = split_deck(stream.read())
+        location = Path(self.root, path)
+        with open(location) as stream:
+            text = stream.read()
+        title, netlist, control = split_deck(text)
+
+        # Skip the title line, which ngspice never reads as a statement
+        check_cells(text.splitlines()[1:], location, self.root, first=2)
         return title, resolve_includes(netlist, self.root), control
 
     def simulate(self, name, text):
@@ -305,6 +340,7 @@ class Runner:
 
 
 def run_trim(runner):
+    runner.deck(TEMPLATE)
     code = runner.search()
     progress(f"AC at {runner.temp:g} C and {runner.vdd:g} V")
     trimmed = runner.cutoff(f"trimmed_code{code:02d}", code, search=False)
@@ -315,8 +351,9 @@ def run_trim(runner):
 
 
 def run_deck(runner, deck, post=None):
-    code = runner.search()
     title, netlist, control = runner.deck(deck)
+    runner.deck(TEMPLATE)
+    code = runner.search()
     name = f"{Path(deck).stem}_code{code:02d}"
     progress(f"{deck} at code {code}, {runner.temp:g} C and {runner.vdd:g} V")
     log = runner.simulate(name, compose(title, runner.header, runner.cells, set_code(netlist, code), control))
@@ -355,7 +392,7 @@ def main(argv=None):
         else:
             run_deck(runner, arguments.target, arguments.post)
     except TrimError as error:
-        print(f"trimmed: {error}", file=sys.stderr)
+        print(f"{ERROR_PREFIX}{error}", file=sys.stderr)
         return 1
     return 0
 

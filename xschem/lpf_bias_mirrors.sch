@@ -12,13 +12,13 @@ C {devices/iopin.sym} -400 -440 0 0 {name=p3 lab=vbp}
 C {devices/iopin.sym} -400 -400 0 0 {name=p4 lab=vbpc}
 C {devices/iopin.sym} -400 -360 0 0 {name=p5 lab=ib1}
 C {devices/iopin.sym} -400 -320 0 0 {name=p6 lab=ib2}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -400 0 0 {name=MO1A L=2 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -400 0 0 {name=MO1A L=8 W=16 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 -430 0 1 {name=l1 lab=vdd}
 C {devices/lab_pin.sym} -20 -400 0 0 {name=l2 lab=vbp}
 C {devices/lab_pin.sym} 20 -370 0 1 {name=l3 lab=cascode1}
 C {devices/lab_pin.sym} 20 -400 0 1 {name=l4 lab=vdd}
 T {reference mirror unit, one of two for ib1} 80 -410 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -400 0 0 {name=MO1B L=2 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -400 0 0 {name=MO1B L=8 W=16 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 320 -430 0 1 {name=l5 lab=vdd}
 C {devices/lab_pin.sym} 280 -400 0 0 {name=l6 lab=vbp}
 C {devices/lab_pin.sym} 320 -370 0 1 {name=l7 lab=cascode1}
@@ -36,13 +36,13 @@ C {devices/lab_pin.sym} 280 -240 0 0 {name=l14 lab=vbpc}
 C {devices/lab_pin.sym} 320 -210 0 1 {name=l15 lab=ib1}
 C {devices/lab_pin.sym} 320 -240 0 1 {name=l16 lab=vdd}
 T {cascode unit, two of two} 380 -250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 -400 0 0 {name=MO2A L=2 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 -400 0 0 {name=MO2A L=8 W=16 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 820 -430 0 1 {name=l17 lab=vdd}
 C {devices/lab_pin.sym} 780 -400 0 0 {name=l18 lab=vbp}
 C {devices/lab_pin.sym} 820 -370 0 1 {name=l19 lab=cascode2}
 C {devices/lab_pin.sym} 820 -400 0 1 {name=l20 lab=vdd}
 T {reference mirror unit, one of two for ib2} 880 -410 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1100 -400 0 0 {name=MO2B L=2 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1100 -400 0 0 {name=MO2B L=8 W=16 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1120 -430 0 1 {name=l21 lab=vdd}
 C {devices/lab_pin.sym} 1080 -400 0 0 {name=l22 lab=vbp}
 C {devices/lab_pin.sym} 1120 -370 0 1 {name=l23 lab=cascode2}

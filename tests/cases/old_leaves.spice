@@ -1,0 +1,2 @@
+* Old leaf netlist kept beside the top level
+.include old_rtrim.spice

@@ -1,0 +1,5 @@
+include = "signoff/lpf.limits.toml"
+
+[library]
+cells = ["lpf_bias_core", "lpf_ota"]
+schematic = "build/netlist/{cell}.spice"
