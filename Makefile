@@ -28,6 +28,23 @@ build/netlist/lpf_bias_core.spice: $(CORE_PARTS)
 	@mv $@.tmp $@
 	@echo "wrote $@"
 
+# Draw the bias core with the kit's device generators
+.PHONY: layout layout-png
+layout: build/layout/lpf_bias_core.gds
+
+build/layout/lpf_bias_core.gds: layout/lpf_bias_core.tcl
+	@mkdir -p build/layout
+	@rm -f $@
+	@magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
+	  layout/lpf_bias_core.tcl </dev/null > build/layout/magic.log 2>&1; \
+	  grep -h '^lpf_bias_core:' build/layout/magic.log; \
+	  test -f $@ || { tail -20 build/layout/magic.log; echo "magic wrote no $@"; exit 1; }
+	@echo "wrote $@"
+
+# Picture of the drawn core for the documents
+layout-png: build/layout/lpf_bias_core.gds
+	@$${PYTHON_EXE:?set PYTHON_EXE to the Python with the klayout module} layout/plot_layout.py
+
 # Manual runs outside CI: JOBS cores, each target in its own folder under OUT
 JOBS ?= 8
 OUT ?= build/signoff
@@ -96,7 +113,7 @@ crossings: netlist
 	exit $$status
 
 # Trim bench on the extracted and on the schematic bias core
-pex: netlist
+pex: netlist layout
 	@$(PYTHON) tools/pex.py layout signoff/lpf.toml
 	$(SIM) --out $(OUT)/pex_extracted signoff/lpf.toml trim --corner tt --samples 0
 	$(SIM) --out $(OUT)/pex_schematic signoff/lpf.toml trim --corner tt --samples 0 --schematic
@@ -106,7 +123,7 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 # Sign off every configuration, then run the tests
-signoff: netlist
+signoff: netlist layout
 	@set -e; for config in $(CONFIGS); do signoff run $$config; done
 
 # Print every item that is still open
