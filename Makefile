@@ -9,7 +9,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 FILTER_BENCHES := core startup ac noise thd step func trim ota
 PYTHON ?= python3
 
-.PHONY: all netlist typ corners mc sigma crossings pex ota pytest signoff pending test clean
+.PHONY: all netlist typ corners mc sigma drift crossings pex ota pytest signoff pending test clean
 all: netlist
 
 netlist: $(NETLISTS)
@@ -103,6 +103,10 @@ sigma: netlist
 	$(SUMMARY) $(OUT)/sigma $(SIGMA_FIGURES:%=--figure %) || status=1; \
 	if [ $$status -ne 0 ]; then echo "sigma: a run or the summary failed, see above"; fi; \
 	exit $$status
+
+# Terms of the trimmed cutoff's drift at -40, 27 and 125 C, on the schematic core
+drift: netlist
+	$(SIM) --out $(OUT)/drift signoff/lpf.toml drift --corner $(CORNERS) --schematic --at temp=-40,27,125
 
 # Run each block's shortest bench at the crossings, outside CI
 crossings: netlist

@@ -6,23 +6,12 @@ ashtrack_lpf extracted bias core start-up
 vsupply vdd 0 pwl(0 {vdd*(1-ramp)} 10u {vdd})
 xdut vdd 0 0 0 0 vdd ib1 ib2 lpf_bias_core
 
-* Each output through an ammeter into the OTA's own ib load: the diode XMB
-* and the gates of XMT and XMC. Their drains sit on the supply, which keeps
-* both saturated as in the running OTA.
+* Each output through an ammeter into the OTA's own bias input
+.include benches/ota_bias_load.spice
 vib1 ib1 load1 0
-xmb1 load1 load1 0 0 sky130_fd_pr__nfet_01v8 L=1 W=80 nf=4 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
-+ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0
-xmt1 vdd load1 0 0 sky130_fd_pr__nfet_01v8 L=1 W=80 nf=4 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
-+ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0
-xmc1 vdd load1 0 0 sky130_fd_pr__nfet_01v8 L=1 W=20 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
-+ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0
+xload1 load1 0 ota_bias_load
 vib2 ib2 load2 0
-xmb2 load2 load2 0 0 sky130_fd_pr__nfet_01v8 L=1 W=80 nf=4 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
-+ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0
-xmt2 vdd load2 0 0 sky130_fd_pr__nfet_01v8 L=1 W=80 nf=4 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
-+ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0
-xmc2 vdd load2 0 0 sky130_fd_pr__nfet_01v8 L=1 W=20 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
-+ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0
+xload2 load2 0 ota_bias_load
 
 * Initial bias nodes: the zero-current state for the released run, or a
 * state near the running one for the forced-on run. Without uic the

@@ -57,7 +57,7 @@ while index < 3
   let gm1 = @m.xota.xm1.msky130_fd_pr__nfet_01v8_lvt[gm]
   let id1 = @m.xota.xm1.msky130_fd_pr__nfet_01v8_lvt[id]
   let gmid1 = gm1/id1
-  foreach device xm1 xm2
+  foreach device xm1 xm2 xmbc xmct xmn1c xmn2c
     let sat_{$device} = abs(@m.xota.{$device}.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xota.{$device}.msky130_fd_pr__nfet_01v8_lvt[vdsat])
   end
   foreach device xmt xmb xmc xmn1 xmn2
@@ -71,7 +71,7 @@ while index < 3
   echo "idd_ua_$tag = $&idd_ota"
   echo "tail_v_$tag = $&tail_v"
   let least = sat_xm1
-  foreach device xm1 xm2 xmt xmb xmc xmn1 xmn2 xmpb xmp1 xmp2 xmp3a xmp3b xmp4a xmp4b xmp3c xmp3d xmp4c xmp4d
+  foreach device xm1 xm2 xmbc xmct xmn1c xmn2c xmt xmb xmc xmn1 xmn2 xmpb xmp1 xmp2 xmp3a xmp3b xmp4a xmp4b xmp3c xmp3d xmp4c xmp4d
     let this = sat_{$device}
     let this_mv = this*1000
     echo "sat_{$device}_mv_$tag = $&this_mv"

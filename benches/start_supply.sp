@@ -14,13 +14,13 @@ vtrim1 trim1 0 pwl(0 {bits*start} {ramp_time} {bits*stop})
 vtrim2 trim2 0 pwl(0 {bits*start} {ramp_time} {bits*stop})
 vtrim3 trim3 0 pwl(0 {bits*start} {ramp_time} {bits*stop})
 
-* Core with each output into an OTA-like NMOS diode through an ammeter
+* Core with each output through an ammeter into the OTA's own bias input
+.include benches/ota_bias_load.spice
 xdut vdd 0 trim0 trim1 trim2 trim3 ib1 ib2 lpf_bias_core
-vib1 ib1 diode1 0
-vib2 ib2 diode2 0
-xdiode1 diode1 diode1 0 0 sky130_fd_pr__nfet_01v8_lvt L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0
-xdiode2 diode2 diode2 0 0 sky130_fd_pr__nfet_01v8_lvt L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0
-
+vib1 ib1 load1 0
+xload1 load1 0 ota_bias_load
+vib2 ib2 load2 0
+xload2 load2 0 ota_bias_load
 * Initial bias nodes: near the running state for the forced-on run, which
 * holds them only while its operating point is found, and at zero current
 * for the ramp, which starts from them under uic

@@ -364,3 +364,12 @@ def test_script_trim_refuses_top_defining_ota(project):
     assert result.stdout == ""
     assert "lpf_top.spice:7 defines lpf_ota" in result.stderr
     assert no_simulation(run)
+
+
+def test_script_keeps_stderr_notes_out_of_figures(project):
+    root, run, environment = project
+    result = run_script(root, dict(environment, FAKE_NGSPICE="note"), "benches/peak.sp")
+    assert result.returncode == 0, result.stderr
+    code = min(range(16), key=lambda candidate: abs(fake_cutoff(candidate, 27) - 1.014e6))
+    assert result.stdout.splitlines()[0] == f"peaking_db = {0.01 * code:.4f}"
+    assert "gmin stepping" in (run / f"peak_code{code:02d}.log").read_text()

@@ -299,9 +299,13 @@ class Runner:
         """Run one deck in the run folder and return its log."""
         deck = self.directory / f"{name}.sp"
         deck.write_text(text)
+        # Keep the two streams apart, because ngspice writes its notes (gmin
+        # stepping) to stderr in the middle of a line of echoed figures
         result = subprocess.run([self.simulator, "-b", str(deck)], cwd=self.directory,
-                                stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+                                stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
         log = result.stdout
+        if result.stderr:
+            log += ("" if log.endswith("\n") or not log else "\n") + result.stderr
         (self.directory / f"{name}.log").write_text(log)
         if result.returncode != 0:
             raise TrimError(f"ngspice exited with {result.returncode} on {deck}")

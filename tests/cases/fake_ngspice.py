@@ -37,5 +37,11 @@ if wrdata:
             gain = -10 * math.log10(1 + (frequency / cutoff) ** 4)
             stream.write(f" {frequency:.10e} {gain:.10e} \n")
 else:
-    print(f"peaking_db = {0.01 * code:.4f}")
+    if mode == "note":
+        # Break the echoed line with a note on stderr, as ngspice's gmin stepping does
+        print("peaking_db = ", end="", flush=True)
+        print("Note: Starting dynamic gmin stepping", file=sys.stderr, flush=True)
+        print(f"{0.01 * code:.4f}")
+    else:
+        print(f"peaking_db = {0.01 * code:.4f}")
     print(f"v_peak              =  9.2e-01 at=  3.1e-06")
