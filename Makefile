@@ -9,7 +9,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 FILTER_BENCHES := core startup ac noise thd step func trim ota
 PYTHON ?= python3
 
-.PHONY: all netlist typ corners mc sigma drift crossings pex ota pytest signoff pending test clean
+.PHONY: all netlist typ corners mc sigma drift steps crossings pex ota pytest signoff pending test clean
 all: netlist
 
 netlist: $(NETLISTS)
@@ -107,6 +107,12 @@ sigma: netlist
 # Terms of the trimmed cutoff's drift at -40, 27 and 125 C, on the schematic core
 drift: netlist
 	$(SIM) --out $(OUT)/drift signoff/lpf.toml drift --corner $(CORNERS) --schematic --at temp=-40,27,125
+
+# Cutoff at every trim code at 27 C and 1.8 V, for the step table
+steps: netlist
+	$(SIM) --out $(OUT)/steps signoff/lpf.toml steps --corner $(CORNERS) --at temp=27 --at vdd=1.8 \
+	  --at code=0,1,2,3,4,5,6,7,8,9,10,11,12,13,14,15
+	@$(SUMMARY) $(OUT)/steps --figure steps.cutoff_mhz
 
 # Run each block's shortest bench at the crossings, outside CI
 crossings: netlist

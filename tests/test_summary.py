@@ -45,9 +45,17 @@ def rows_of(stdout):
     ("ss_cold_temp_-40_sample_2", "ss_cold temp=-40", 2),
     ("ff_hot_temp_125.0", "ff_hot temp=125", None),
     ("ss_cold_low_rc", "ss_cold_low_rc", None),
+    ("ff_hot_code_0.0_temp_27.0_vdd_1.8", "ff_hot code=0 temp=27 vdd=1.8", None),
+    ("tt_code_15.0_temp_-40.0_sample_3", "tt code=15 temp=-40", 3),
 ])
 def test_run_condition(name, where, sample):
     assert summary.run_condition(name) == (where, sample)
+
+
+@pytest.mark.parametrize("name", ["_sample_3", "tt_sample_x_sample_2"])
+def test_run_condition_rejects(name):
+    with pytest.raises(summary.SummaryError, match="not named"):
+        summary.run_condition(name)
 
 
 # Statistics

@@ -13,7 +13,9 @@ from pathlib import Path
 from trimmed import ERROR_PREFIX, FAILURE, figures
 
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
-RUN_FOLDER = re.compile(r"^(?P<corner>.+?)(?:_temp_(?P<temp>[-+\d.eE]+))?(?:_sample_(?P<sample>\d+))?$")
+NUMBER_TEXT = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+RUN_FOLDER = re.compile(rf"^(?P<corner>.+?)(?P<settings>(?:_(?!sample_)[a-z][a-z0-9]*_{NUMBER_TEXT})*)(?:_sample_(?P<sample>\d+))?$")
+SETTING = re.compile(rf"_(?P<name>[a-z][a-z0-9]*)_(?P<value>{NUMBER_TEXT})(?=_|$)")
 NOT_A_NUMBER = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*[-+]?(?:nan|inf)\b", re.IGNORECASE | re.MULTILINE)
 RULE = re.compile(r"^(?:(?P<name>[^:<>=]+):)?(?P<pattern>[^:<>=\s]+)\s*(?P<operator><=|>=)\s*(?P<bound>[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)$")
 
@@ -29,16 +31,13 @@ def progress(message):
 # Run folders and logs
 
 def run_condition(name):
-    """Return the corner with its temperature, and the sample number or None, of a run folder."""
+    """Return the corner with its settings (temp=T and any other --at), and the sample number or None."""
     match = RUN_FOLDER.match(name)
-    if not match or "_temp_" in match.group("corner") or "_sample_" in match.group("corner"):
-        raise SummaryError(f"run folder {name!r} is not named CORNER[_temp_T][_sample_N]")
+    if not match or "_sample_" in match.group("corner"):
+        raise SummaryError(f"run folder {name!r} is not named CORNER[_NAME_VALUE ...][_sample_N]")
     where = match.group("corner")
-    if match.group("temp") is not None:
-        try:
-            where += f" temp={float(match.group('temp')):g}"
-        except ValueError:
-            raise SummaryError(f"run folder {name!r} has no readable temperature")
+    for setting in SETTING.finditer(match.group("settings")):
+        where += f" {setting.group('name')}={float(setting.group('value')):g}"
     sample = match.group("sample")
     return where, int(sample) if sample is not None else None
 
@@ -126,9 +125,14 @@ def collect(folders):
 # Statistics
 
 def where_order(label):
+    """Sort key of a corner label: corner, then each setting by name and value, nominal before mismatch."""
     where, mismatch = label.removesuffix(" mismatch"), label.endswith(" mismatch")
-    corner, _, temp = where.partition(" temp=")
-    return corner, float(temp) if temp else 0.0, mismatch
+    corner, *settings = where.split(" ")
+    pairs = []
+    for setting in settings:
+        name, _, value = setting.partition("=")
+        pairs.append((name, float(value)))
+    return corner, pairs, mismatch
 
 
 def statistics_of(entries):
