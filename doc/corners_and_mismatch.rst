@@ -60,11 +60,10 @@ fail as well when ``signoff sim`` reports a failed run.
 Results
 -------
 
-The figures below come from runs on the schematic netlists of every block
-on 2026-12-25, with ``make corners JOBS=2``, ``make mc JOBS=2`` and
-``make sigma JOBS=2`` and the output folder moved by ``OUT``. The circuit
-was being resized at the time, so take them as a first record. The three
-runs took 72 s, 5 min 26 s and 40 s of wall time on two cores.
+The figures below come from ``make corners``, ``make mc`` and ``make sigma``
+with ``JOBS=8`` on 2026-12-25, on the schematic OTAs around the extracted
+bias core. The three runs took about 1, 2.5 and 0.5 minutes of wall time on
+eight cores.
 
 Nominal parts (``make corners``):
 
@@ -72,18 +71,18 @@ Nominal parts (``make corners``):
 Figure                             tt        ss_cold   ff_hot
 =================================  ========  ========  ========
 Trim code                          9         13        3
-Trimmed cutoff at -40 C (MHz)      0.973     0.956     0.991
-Trimmed cutoff at 27 C (MHz)       0.992     0.972     1.010
-Trimmed cutoff at 125 C (MHz)      0.989     0.931     1.024
-Cutoff at code 8, 27 C (MHz)       0.939     0.709     1.280
-Passband peaking (dB)              0.0009    0.0003    0.0017
+Trimmed cutoff at -40 C (MHz)      0.979     0.965     0.992
+Trimmed cutoff at 27 C (MHz)       0.996     0.978     1.010
+Trimmed cutoff at 125 C (MHz)      0.991     0.939     1.023
+Cutoff at code 8, 27 C (MHz)       0.941     0.710     1.284
+Passband peaking (dB)              0.0020    0.0012    0.0033
 Rejection at 4 MHz (dB)            25.5      30.9      20.1
-THD at 100 mV, 200 kHz (dBc)       -53.8     -49.3     -57.7
-Output noise (uVrms)               145.2     131.5     164.3
-Overshoot (%)                      4.53      4.45      4.62
-Supply current (uA)                43.8      27.0      77.4
-Bias settling, worst (%)           0.00007   0.0006    0.00006
-Reference current (uA)             2.28      1.47      3.90
+THD at 100 mV, 200 kHz (dBc)       -55.2     -50.0     -59.6
+Output noise (uVrms)               162.1     150.0     175.3
+Overshoot (%)                      4.63      4.56      4.72
+Supply current (uA)                43.7      27.0      77.1
+Bias settling, worst (%)           0.0001    0.0027    0.00004
+Reference current (uA)             2.28      1.46      3.90
 =================================  ========  ========  ========
 
 Ten mismatch seeds at every corner (``make mc``), least to greatest:
@@ -91,35 +90,33 @@ Ten mismatch seeds at every corner (``make mc``), least to greatest:
 =================================  ==============  ==============  ==============
 Figure                             tt              ss_cold         ff_hot
 =================================  ==============  ==============  ==============
-Trim code                          9 to 10         13 to 14        2 to 4
-Trimmed cutoff, -40 C (MHz)        0.958 to 1.026  0.944 to 1.003  0.978 to 1.019
-Trimmed cutoff, 27 C (MHz)         0.983 to 1.040  0.964 to 1.018  1.002 to 1.040
-Trimmed cutoff, 125 C (MHz)        0.985 to 1.038  0.928 to 0.955  1.008 to 1.059
-Cutoff at code 8, 27 C (MHz)       0.906 to 0.976  0.678 to 0.742  1.242 to 1.321
-Passband peaking (dB)              0 to 0.023      0 to 0.030      0 to 0.018
-THD (dBc)                          -54.2 to -52.5  -49.9 to -45.7  -58.1 to -57.3
-Output noise (uVrms)               143.8 to 146.2  130.7 to 132.5  162.7 to 165.8
-Supply current (uA)                41.6 to 46.1    25.1 to 28.7    74.8 to 80.5
-Bias settling, worst (%)           0.0001          0.0021          0.00006
-Reference current (uA)             2.17 to 2.39    1.37 to 1.55    3.77 to 4.04
+Trim code                          8 to 10         13 to 14        2 to 4
+Trimmed cutoff, -40 C (MHz)        0.964 to 1.011  0.951 to 1.038  0.974 to 1.046
+Trimmed cutoff, 27 C (MHz)         0.986 to 1.032  0.969 to 1.035  1.003 to 1.039
+Trimmed cutoff, 125 C (MHz)        0.980 to 1.035  0.931 to 0.973  1.018 to 1.053
+Cutoff at code 8, 27 C (MHz)       0.902 to 1.004  0.676 to 0.764  1.236 to 1.356
+Passband peaking (dB)              0 to 0.012      0 to 0.012      0 to 0.011
+THD (dBc)                          -56.3 to -53.8  -51.8 to -45.9  -60.2 to -58.8
+Output noise (uVrms)               161.0 to 162.6  149.4 to 150.5  173.5 to 175.9
+Supply current (uA)                42.2 to 45.8    25.9 to 28.6    75.0 to 79.7
+Bias settling, worst (%)           0.0001          0.0097          0.00007
+Reference current (uA)             2.20 to 2.37    1.40 to 1.54    3.79 to 4.00
 =================================  ==============  ==============  ==============
 
-All 90 trimmed cutoffs lie from 0.928 MHz (ss_cold, 125 C, sample 7) to
-1.059 MHz (ff_hot, 125 C, sample 7), inside the 0.9 to 1.1 MHz row and inside
-the 0.92 to 1.08 MHz budget (ashtrack_lpf architecture, Trim and cutoff
-error). Twelve of them lie outside the 5% stretch row. No sample reached code 0 or code 15. Note that sample 5
-at ff_hot draws 80.5 uA, over the 80 uA of the supply current row, which the
-specification sets at tt only.
+All 90 trimmed cutoffs lie from 0.931 MHz (ss_cold, 125 C, sample 5) to
+1.053 MHz (ff_hot, 125 C, sample 8), inside the 0.9 to 1.1 MHz row and
+inside the 0.92 to 1.08 MHz budget of the cutoff error. Six of them lie
+outside the 5% stretch row: four at ss_cold and two at ff_hot, all at 125 C. No sample reached
+code 0 or code 15.
 
 Spread at tt and 27 C over 20 seeds (``make sigma``):
 
 =========================  ========  ========  ===========
 Figure                     Mean      Sigma     Sigma/mean
 =========================  ========  ========  ===========
-Reference current (uA)     2.275     0.055     2.42%
-Cutoff at code 8 (MHz)     0.939     0.024     2.52%
+Reference current (uA)     2.287     0.046     2.01%
+Cutoff at code 8 (MHz)     0.935     0.024     2.54%
 =========================  ========  ========  ===========
 
-Both are above the mismatch budget, a sigma of 2% on the reference current
-and 1.5% on the untrimmed cutoff (ashtrack_lpf architecture, Trim and cutoff
-error).
+The reference current sits on its 2% budget and the untrimmed cutoff misses
+its 1.5% budget (see the note on the reference spread).

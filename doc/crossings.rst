@@ -96,26 +96,25 @@ errs on the safe side.
 Results
 -------
 
-The figures below come from one run on the schematic netlists of every block
-on 2026-12-25, with ``make crossings JOBS=2`` and the output folder moved by
-``OUT``. The circuit was being resized at the time, so take them as a first
-record rather than as the figures of the final design.
+The figures below come from one run of ``make crossings JOBS=8`` on
+2026-12-25, on the schematic OTAs around the extracted bias core. It took
+under a minute on eight cores.
 
 ===================  ====  ======  =====  ======  =======  =====  =====
 Corner               Code  Cutoff  Iref   Ib1 at  Ib1 at   Start  Start
                            (MHz)   (uA)   code 0  code 15  code   code
                                           (uA)    (uA)     0 (V)  15 (V)
 ===================  ====  ======  =====  ======  =======  =====  =====
-ss_cold              13    0.956   1.47   1.64    7.21     1.15   1.14
-ff_hot_low_supply    3     1.006   3.88   3.81    21.08    0.89   1.45
-ss_cold_low_rc       5     0.990   2.35   2.50    12.17    1.14   1.24
-ss_hot_low_rc        5     1.006   4.23   4.08    22.25    0.95   1.49
-ff_cold_high_rc      13    1.025   1.38   1.55    6.65     1.12   1.11
-ff_hot_high_rc       13    1.018   2.28   2.38    12.53    0.79   1.27
+ss_cold              13    0.965   1.46   1.63    7.18     1.16   1.34
+ff_hot_low_supply    3     1.009   3.87   3.81    20.61    1.02   1.49
+ss_cold_low_rc       5     0.997   2.34   2.49    12.05    1.21   1.43
+ss_hot_low_rc        5     1.008   4.22   4.08    21.40    1.09   1.52
+ff_cold_high_rc      12    0.961   1.37   1.55    6.63     1.12   1.28
+ff_hot_high_rc       12    0.971   2.28   2.37    12.49    0.93   1.34
 ===================  ====  ======  =====  ======  =======  =====  =====
 
-The whole filter settled within 0.0006% at every crossing, from the ramp and
-from the released core, and drew 26.1 to 79.6 uA (ss_hot_low_rc).
+The whole filter settled within 0.001% at every crossing, from the ramp and
+from the released core, and drew 26.2 to 79.0 uA (ss_hot_low_rc).
 
 Least Vds - Vdsat of the OTA under test, in mV, with the device that sets it
 and the OTA's DC gain at a 0.90 V input:
@@ -123,28 +122,28 @@ and the OTA's DC gain at a 0.90 V input:
 ===================  ============  ============  ============  =======
 Corner               0.78 V        0.90 V        1.02 V        DC gain
 ===================  ============  ============  ============  =======
-ss_cold              9.8 (MT)      113 (MT)      215 (MP3A)    43.5 dB
-ff_hot_low_supply    13.1 (MP3C)   13.3 (MP3C)   13.4 (MP3C)   39.8 dB
-ss_cold_low_rc       40.3 (MT)     153 (MT)      198 (MP3A)    44.0 dB
-ss_hot_low_rc        -17.0 (MP3C)  -15.9 (MP3C)  -15.7 (MP3C)  37.8 dB
-ff_cold_high_rc      69.1 (MT)     183 (MT)      215 (MP3C)    44.0 dB
-ff_hot_high_rc       -147 (MP3C)   -147 (MP3C)   -147 (MP3C)   32.7 dB
+ss_cold              7 (MT)        20 (MC)       20 (MC)       55.1 dB
+ff_hot_low_supply    9 (MC)        9 (MC)        9 (MC)        49.0 dB
+ss_cold_low_rc       23 (MC)       23 (MC)       23 (MC)       55.4 dB
+ss_hot_low_rc        -8 (MC)       -8 (MC)       -8 (MC)       47.6 dB
+ff_cold_high_rc      37 (MC)       37 (MC)       37 (MC)       56.1 dB
+ff_hot_high_rc       -19 (MP3C)    -18 (MP3C)    -18 (MP3C)    41.4 dB
 ===================  ============  ============  ============  =======
 
 No trim code reached the end of its range, no bias was dead and the core
-started below 1.62 V at both codes everywhere. The run has six misses, all
-of them OTA saturation at 125 C and 1.62 V:
+started below 1.62 V at both codes everywhere. The least margin to the
+minimum supply is 0.10 V, at code 15 and ss_hot_low_rc (1.52 V on the 1 ms
+ramp). The run has six misses, all of them OTA saturation at 125 C and
+1.62 V:
 
-- At ff_hot_high_rc the output cascodes MP3C and MP3D sit 147 mV below
-  saturation at every input level, and MP4C and MP4D 84 to 110 mV below. The
-  OTA draws 25 to 28 uA there against 13 to 15 uA at ss_cold, and its DC
-  gain falls to 32.5 to 33.5 dB, under the 40 dB budget.
-- At ss_hot_low_rc MP3C and MP3D sit 16 to 17 mV below saturation, and the
-  tail MT 2 mV below at a 0.78 V input. The DC gain is 37.6 to 38.6 dB.
+- At ff_hot_high_rc the output cascodes MP3C and MP3D sit 18 to 19 mV below
+  saturation at every input level, and the DC gain falls to 41.4 dB, just
+  above the 40 dB budget. The trim code there is 12, so the OTA draws 22 uA.
+- At ss_hot_low_rc the cascode bias sink MC sits 8 mV below saturation under
+  its self-cascode MCT, and the tail MT 7 mV below at a 0.78 V input.
 
-Both corners pair 125 C with the lowest supply and with a trim code that
-raises the bias current, so the mirror cascodes run out of Vsd. The trimmed
-cutoff still lands at 1.006 and 1.018 MHz there, but the lost gain lowers Q
-and the passband gain, which the ac bench does not run at these crossings.
-ff_hot_low_supply keeps only 13 mV on MP3C, so the margin at 125 C and
-1.62 V is thin even with low passives.
+Both crossings pair 125 C with the lowest supply and with a trim code that
+raises the bias current, the same conditions that make the ss_cold cutoff
+fall at 125 C (see the note on the cutoff drift). The trimmed cutoff still
+lands at 1.008 and 0.971 MHz there. These misses stay on the pending list;
+no row of the configuration covers them, because the ota deck has no row.

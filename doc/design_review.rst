@@ -3,8 +3,10 @@ Design review
 
 The plan of the filter was read and checked by hand calculation against the
 specification, the locked limits and the PDK's model parameters before design
-work, and a second reading of the plan added the last two findings. Neither
-reading simulated anything. The table keeps each finding with its failing
+work, and a second reading of the plan added DR-8 and DR-9. Neither reading
+simulated anything. DR-10 to DR-16 came from running the first circuit with
+mismatch, over the supply and with its reference nodes saved, and from a
+reading of the revised plan. The table keeps each finding with its failing
 case, its severity, the fix now in the circuit or the benches, and the test or
 run that covers it. The last column says whether that test or run exists yet
 and, where it has run, what it gave. Figures come from the schematic netlists,
@@ -122,6 +124,97 @@ as named.
      - The bias core gets a configuration of kind analog (DRC, LVS and the
        extracted start-up), and the trim bench must instantiate the extracted
        core and fail when that netlist is missing or older than the layout.
-     - Not built yet. The layout, the analog configuration and the extracted
-       cutoff are on the pending list, and until then the cutoff row runs on
-       the schematic core.
+     - Built. ``signoff/lpf_bias_core.toml`` (kind analog) passes DRC and
+       LVS on the drawn core and holds core_settle on its extraction, and
+       ``signoff/lpf.toml`` gives the core its layout, so every filter bench
+       and the cutoff row simulate the core as extracted by that run (a
+       missing GDS fails the run). The planted layout slip (switch MS1 landed
+       on tap0) fails LVS. Whether the cutoff row also sees that slip was not
+       run.
+   * - DR-10
+     - With ten fixed seeds at each corner and temperature, 3 of 90 trimmed
+       cutoffs fell outside 0.9 to 1.1 MHz (worst 1.174 MHz at ff_hot and
+       -40 C), and samples stopped at code 0 (ff_hot) and code 15
+       (ss_cold). The row passed before only because it ran without
+       mismatch.
+     - High
+     - The cutoff rows carry ten samples at every corner and temperature.
+       The reference was resized for matching and the trim range set by the
+       corners times the mismatch (DR-11, DR-14).
+     - The trim bench in the sign-off run and ``make mc``: all 90 cutoffs lie
+       from 0.931 to 1.053 MHz, inside the 0.92 to 1.08 MHz budget, and no
+       sample reaches code 0 or 15 (codes 8 to 10, 13 to 14, 2 to 4).
+   * - DR-11
+     - The reference current spanned 2.09 to 2.85 uA over 20 seeds at tt
+       (sigma 8%), and the untrimmed cutoff had a sigma of 4.8%. M1 and M2
+       were 0.7 um by 2 um units.
+     - High
+     - The NMOS units grew to W = 2.8 um, L = 8 um (with a self-cascode top
+       device, DR-12), and the PMOS mirror units to W = 16 um, L = 8 um,
+       because the kit's PMOS threshold mismatch is twice the NMOS one. The
+       input pair was not grown (its gate area would load n1 and vout and
+       cost the excess-phase budget).
+     - ``make sigma`` (20 seeds at tt): reference current sigma 2.01%
+       against 2%, untrimmed cutoff 2.54% against 1.5%. The OTAs' own B = 2
+       mirrors set 2.3% of the cutoff sigma. Both budget lines stay on the
+       pending list (notes on the reference spread and the OTA operating
+       point).
+   * - DR-12
+     - At tt and code 8 the cutoff was 0.965, 0.985 and 1.003 MHz at 1.62,
+       1.80 and 1.98 V. M2's drain followed the supply.
+     - Medium
+     - Self-cascoded reference units (longer devices alone did not cut the
+       nfet_01v8_lvt drain conductance), and in the OTA cascoded NMOS
+       mirrors and a cascode bias that no longer follows the supply.
+     - ``ac --at vdd=1.62,1.8,1.98`` at the trimmed code: -0.81%/+0.64% at
+       tt, -0.93%/+0.74% at ss_cold, -0.82%/+0.59% at ff_hot, of which the
+       core gives 0.3% or less (``split``). The 0.5% budget is missed after
+       three recorded attempts and stays on the pending list.
+   * - DR-13
+     - After the trim the cutoff fell 7.3% from 27 to 125 C at ss and 4.0% at
+       tt, most of it the resistor's own coefficient.
+     - High
+     - The self-cascoded reference with the plain input pair makes Gm over
+       gm1 rise with temperature as fast as R (note on the cutoff drift).
+     - ``make drift`` gives the terms at each corner. Over the samples of
+       ``make mc`` the trimmed cutoff moves -3.6% to +0.9% at -40 C at every
+       corner, -2.4% to +0.7% at 125 C at tt, but -6.9% to -3.3% at ss_cold
+       and up to +2.7% at ff_hot at 125 C, where the OTA runs out of headroom
+       at the high trimmed code. The +2%/-4% budget is missed there and stays
+       on the pending list; the cutoff row holds.
+   * - DR-14
+     - Sixteen codes of 3.5% cannot cover the corner spread of 1.71 (now
+       1.78) times the mismatch, and the linear ladder's coarsest steps sit
+       at the high codes where every ss part is trimmed.
+     - High
+     - Ten fixed strips and segments of 1, 2, 4 and 8 strips give a range of
+       2.30. A graded ladder was worked out and dropped, because it spans
+       only 2.06 to 2.14; the temperature line pays for the wider half
+       step.
+     - ``make steps`` gives the step at every code (3.8% at code 0 to 8.0% at
+       code 13, note on the trim range). 3.5% is not reached, which the note
+       says plainly.
+   * - DR-15
+     - Once the core is drawn, a command bench whose deck still defines the
+       core or a leaf, or lists only lpf_ota, would simulate the schematic
+       core while the row reads extracted.
+     - Medium
+     - The command benches list lpf_bias_core and lpf_ota and read
+       ``$SIGNOFF_NETLIST`` before a top file that defines only lpf_top.
+       ``tools/trimmed.py`` refuses a deck, or any file it includes, that
+       defines the core, a leaf or lpf_ota. vbn, vbp, vbpc and rs are
+       labelled in the core's top cell.
+     - pytest cases refuse a deck that defines lpf_bias_core and one whose
+       include defines lpf_rtrim. ``make pex`` puts the extracted and the
+       schematic cutoff side by side (0.992 and 0.992 MHz at tt, -0.04%).
+   * - DR-16
+     - At ss and -40 C the first core drew nothing until the 10 us ramp
+       passed about 1.5 V, 0.12 V under the minimum supply.
+     - Medium
+     - The self-cascode adds no bias branch and no device to a reference
+       stack's headroom, and the start-up injector is unchanged.
+     - ``make crossings`` (``start_supply`` deck, 1 ms ramp): the core
+       starts at 1.16 V at code 0 and 1.34 V at code 15 at ss_cold, and at
+       1.52 V at worst (code 15, ss at 125 C with low passives). The
+       start-up bench settles within 0.01% at every corner, and the
+       planted start-up slip still fails settle.

@@ -105,11 +105,11 @@ Filter figures
 ================================================  ==========================  ===========================
 Figure                                            Value                       Command (bench, corners)
 ================================================  ==========================  ===========================
-Cutoff change, OTAs alone on 1.62 / 1.98 V, tt    -0.53% / +0.42%             ``xsplit``, code 8
-Same at ss_cold                                   -0.57% / +0.46%             ``xsplit``, code 8
-Same at ff_hot                                    -1.14% / +0.48%             ``xsplit``, code 8
-Untrimmed cutoff sigma at tt, code 8, 20 seeds    2.74% (mean 0.940 MHz)      ``ac8 --samples 20``
-Same over 60 seeds                                2.56% (mean 0.942 MHz)      ``ac8 --samples 60``
+Cutoff change, OTAs alone on 1.62 / 1.98 V, tt    -0.56% / +0.43%             ``split``, code 8  
+Same at ss_cold                                   -0.59% / +0.48%             ``split``, code 8  
+Same at ff_hot                                    -1.13% / +0.49%             ``split``, code 8  
+Untrimmed cutoff sigma at tt, code 8, 20 seeds    2.74% (mean 0.940 MHz)      ``steps --samples 20``
+Same over 60 seeds                                2.56% (mean 0.942 MHz)      ``steps --samples 60``
 Supply current at tt                              43.8 uA                     ``startup``
 THD, 100 mV at 200 kHz                            -55.2 / -50.0 / -59.6 dBc   ``thd``, tt / ss_cold / ff_hot
 Output noise, 1 kHz to 1 MHz                      162 / 150 / 175 uVrms       ``noise``, tt / ss_cold / ff_hot
@@ -120,7 +120,7 @@ Trimmed cutoff, 10 samples, 3 temperatures        0.934 to 1.059 MHz          ``
 Trim codes over the samples                       9-10 / 13-14 / 2-4          ``trim``, tt / ss_cold / ff_hot
 ================================================  ==========================  ===========================
 
-The ``xsplit`` deck holds the bias core at 1.8 V and puts only the two OTAs
+The ``split`` deck holds the bias core at 1.8 V and puts only the two OTAs
 on the swept supply, so its figures are the OTA's own share of the supply
 sensitivity. The input pair was not resized, so its tracking of the
 reference over temperature is unchanged. For the record, the mean drift of

@@ -18,3 +18,22 @@ The fix draws MP1, MP2 and the four output mirror units at W = 16 um, L = 8 um
 stay. With the self-cascoded NMOS units the output current sigma is 2.2% and
 the untrimmed cutoff sigma 3.0% at tt over 20 seeds. What remains of the
 cutoff spread comes mostly from the OTAs' own mirrors.
+
+With the OTA as it now stands, ``make sigma`` (20 fixed seeds at tt and
+27 C, 2026-12-25, schematic OTAs and extracted core) gives:
+
+=========================================  ==============  ======
+Figure                                     sigma / mean    Budget
+=========================================  ==============  ======
+Reference current (ib1 / 2, core deck)     2.01%           2%
+Untrimmed cutoff at code 8 (trim bench)    2.54%           1.5%
+=========================================  ==============  ======
+
+The reference current sits on its budget line, and a larger NMOS unit
+(W = 3.5 um, L = 10 um) or larger PMOS units (W = 20 um, L = 10 um) did not
+lower it within the scatter of 20 seeds, so what is left is spread over the
+mirror cascodes and the output mirrors. The untrimmed cutoff misses its
+budget. The OTAs' B = 2 mirrors set 2.3% of it, and the OTA operating point
+note gives the cost of cutting that share. The trim removes this spread at
+27 C: the range covers every sample of the cutoff row without reaching code
+0 or 15 (see the note on the trim range).

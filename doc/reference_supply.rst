@@ -25,3 +25,29 @@ bias node for the start-up to reach, and current.
 
 The rest of the supply sensitivity is in the OTAs, whose input-pair drains sit
 under their own PMOS diodes (see the OTA operating point note).
+
+Whole filter
+------------
+
+The table gives the cutoff's change at 1.62 and 1.98 V against 1.8 V at a
+fixed code, the one that the 27 C search picks at 1.8 V, each corner at its
+own temperature. The whole filter comes from ``signoff sim signoff/lpf.toml
+ac --corner CORNER --at vdd=1.62,1.8,1.98`` and the OTAs' share from the
+``split`` bench, which holds the core at 1.8 V and sweeps only the OTAs'
+supply, at code 8. Both were run on 2026-12-25, schematic OTAs and extracted
+core.
+
+========  =================  =================
+Corner    Whole filter       OTAs alone
+========  =================  =================
+tt        -0.81% / +0.64%    -0.56% / +0.43%
+ss_cold   -0.93% / +0.74%    -0.59% / +0.48%
+ff_hot    -0.82% / +0.59%    -1.13% / +0.49%
+========  =================  =================
+
+The budget of 0.5% each way is missed at every corner. Three attempts are
+recorded: longer reference devices (above), the self-cascoded reference
+(above, which leaves the core's share at 0.3% or less), and the OTA's
+cascodes and cascode bias, with a cascode of the input pair that did not fit
+the 1.02 V input level (the notes on the OTA's supply sensitivity and on the
+pair cascode). The item stays open with these figures.
