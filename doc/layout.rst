@@ -100,20 +100,20 @@ Start-up of the extracted core
 ------------------------------
 
 ``benches/core_settle.sp`` simulates the extracted core alone at code 8, with
-each output through an ammeter into the OTA's own ib load (the diode XMB and
-the gates of XMT and XMC). It judges each output 20 us after a 10 us supply
-ramp and 20 us after release from the zero-current state, against a
-forced-on run, and prints the worse output of each transient as
-``settle_pct``. The figures come from the extracted layout and were made with
-``signoff sim signoff/lpf_bias_core.toml core --corner CORNER`` at each
-corner. The limit is 5%.
+each output through an ammeter into a copy of the OTA's bias input
+(``benches/ota_bias_load.spice``: the diode stack XMBC on XMB and the gates
+on ibl and ib). It judges each output 20 us after a 10 us supply ramp and
+20 us after release from the zero-current state, against a forced-on run,
+and prints the worse output of each transient as ``settle_pct``. The figures
+come from the extracted layout, from the ``signoff run
+signoff/lpf_bias_core.toml`` of ``.ci/run`` on 2026-12-25. The limit is 5%.
 
 =========  ==================  ===============  =================
 Corner     Output, forced on   After the ramp   After the release
 =========  ==================  ===============  =================
-tt         4.562 uA            0.00007%         0.00007%
-ss_cold    2.934 uA            0.00007%         0.0025%
-ff_hot     7.803 uA            0.00005%         0.00005%
+tt         4.554 uA            0.00011%         0.00011%
+ss_cold    2.921 uA            0.00003%         0.0026%
+ff_hot     7.796 uA            0.00001%         0.00001%
 =========  ==================  ===============  =================
 
 Changing the circuit

@@ -5,7 +5,7 @@ ashtrack_lpf is a 1 MHz second-order Butterworth gm-C low-pass filter on SKY130,
 ## Block diagram
 
 ```
-                      lpf_bias_core
+                      lpf_bias_core (drawn in Magic)
   trim[3:0] --> +-----------+   +--------------+   +------------------+
                 | lpf_rtrim |---| lpf_beta_ref |---| lpf_bias_mirrors |--ib1--+
                 +-----------+   +--------------+   +------------------+--ib2--|--+
@@ -27,40 +27,57 @@ ashtrack_lpf is a 1 MHz second-order Butterworth gm-C low-pass filter on SKY130,
 
 ## Results
 
-The figures below come from one whole sign-off run, `signoff run signoff/lpf.toml` on 2026-12-25, on the schematic netlists of every block at the three corners (tt at 27 C and 1.8 V, ss_cold at -40 C and 1.62 V, ff_hot at 125 C and 1.98 V). Each is the worst over the corners and temperatures that its row covers. The ac, thd, noise and step benches run at the code that the 27 C trim search picks for the corner. The bias core is not drawn yet, so no figure comes from an extracted layout.
+The figures below come from one whole sign-off run, `signoff run signoff/lpf.toml` on 2026-12-25, at the three corners (tt at 27 C and 1.8 V, ss_cold at -40 C and 1.62 V, ff_hot at 125 C and 1.98 V). Every filter bench simulates the drawn bias core as extracted by that run (capacitance only) around the schematic netlists of the OTAs and the capacitors, so each figure comes from the extracted core with schematic OTAs. Each is the worst over the corners, temperatures and mismatch samples that its row covers. The cutoff rows carry ten fixed mismatch samples at every corner and at -40, 27 and 125 C, and every sample is trimmed by its own 27 C code search. The ac, thd, noise and step benches run at the code that the search picks for the corner.
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
-| Cutoff after the 27 C trim | 0.9 to 1.1 MHz | 0.932 MHz | ss_cold, 125 C | met on the schematic; the extracted bias core is pending |
-| Cutoff within 5% (stretch) | 0.95 to 1.05 MHz | 0.932 MHz | ss_cold, 125 C | missed, pending |
-| Untrimmed cutoff at code 8 | reported | 0.724 to 1.354 MHz | ss_cold to ff_hot | measured |
-| Passband peaking | at most 1 dB | 0.002 dB | ff_hot | met |
-| THD, 100 mV peak at 200 kHz | at most -35 dBc | -48.5 dBc | ss_cold | met |
-| THD (stretch) | at most -40 dBc | -48.5 dBc | ss_cold | met |
-| Output noise, 1 kHz to 1 MHz | at most 200 uVrms | 164.5 uVrms | ff_hot | met |
-| Bias settling after start-up | at most 5% | under 0.001% | ss_cold | met |
-| Supply current | at most 80 uA | 48.0 uA | tt | met |
-| Rejection at 4 MHz, tt with 10 mismatch samples | at least 20 dB | 23.1 dB | tt, sample 4 | met |
+| Cutoff after the 27 C trim, 90 samples | 0.9 to 1.1 MHz | 0.931 MHz | ss_cold, 125 C, sample 5 | met |
+| Cutoff within 5% (stretch) | 0.95 to 1.05 MHz | 0.931 MHz | ss_cold, 125 C, sample 5 | missed (6 of 90), pending |
+| Untrimmed cutoff at code 8 | reported | 0.647 to 1.366 MHz | ss_cold to ff_hot, -40 C | measured |
+| Passband peaking | at most 1 dB | 0.003 dB | ff_hot | met |
+| THD, 100 mV peak at 200 kHz | at most -35 dBc | -50.0 dBc | ss_cold | met |
+| THD (stretch) | at most -40 dBc | -50.0 dBc | ss_cold | met |
+| Output noise, 1 kHz to 1 MHz | at most 200 uVrms | 175.3 uVrms | ff_hot | met |
+| Bias settling after start-up | at most 5% | 0.003% | ss_cold | met |
+| Supply current | at most 80 uA | 43.7 uA | tt | met |
+| Rejection at 4 MHz, tt with 10 mismatch samples | at least 20 dB | 24.6 dB | tt, sample 10 | met |
 | Rejection at 4 MHz, every corner | at least 15 dB | 20.1 dB | ff_hot | met |
-| Overshoot for a 20 mV step | at most 15% | 4.6% | ff_hot | met |
+| Overshoot for a 20 mV step | at most 15% | 4.7% | ff_hot | met |
 | Input bound | at least 120 mV | | | swing bench not built, pending |
 | Model against transistors | at most 3% | | | model not built, pending |
 | Trim register bench and reset | 0 failures, 0 unknown outputs | | | logic not built, pending |
 | Trim register routing and slack | 0 violations, slack at least 0 ns | | | flow not built, pending |
 
-The trim search picked code 9 at tt, code 14 at ss_cold and code 1 at ff_hot, so each corner keeps one code in hand. The OTA's own figures at tt and ss_cold are in the OTA operating point note under `doc/`.
+The drawn core is signed off on its own by `signoff run signoff/lpf_bias_core.toml` (kind analog): zero DRC errors in the kit's KLayout deck and in Magic's full rules, an LVS match of its 60 devices, and core_settle of at most 0.0026% (ss_cold) on the extracted core alone, with each output loaded by the OTA's bias input. The cell is 92.4 um by 112.0 um, and the planted layout slip fails LVS.
 
-That whole sign-off run took 46 s of wall time on this machine's 8 cores (`nproc`), at 626% CPU.
+The search picks codes 8 to 10 at tt, 13 to 14 at ss_cold and 2 to 4 at ff_hot over the samples, so no sample stops at either end of the range. Design figures that are not rows of the specification, and the budget lines that are still missed (supply and temperature drift of the cutoff, the mismatch sigmas, the OTA tail headroom), are recorded in the notes under `doc/` and listed in `signoff/pending`. The records of `make corners`, `make mc`, `make sigma`, `make steps`, `make drift` and `make crossings` are in the notes on corners and mismatch, the trim range, the cutoff drift and the crossings.
+
+The whole of `.ci/run` on a clean clone, with both sign-off runs, the planted faults and the tests, took 3 min 1 s of wall time on this machine's 8 cores (`nproc`), at about 610% CPU, on 2026-12-25. The sign-off run of `signoff/lpf.toml` gives SIGNOFF OPEN, with every miss on `signoff/pending`, and that of `signoff/lpf_bias_core.toml` gives SIGNOFF PASS.
 
 ## Setting up and running
 
-You need `signoff`, the project's sign-off command, with ngspice, xschem and the SKY130 PDK under `$PDK_ROOT`. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that every miss is on the pending list, `signoff/pending`, which the run prints.
+You need `signoff`, the project's sign-off command, with ngspice, xschem, Magic, Netgen and KLayout and the SKY130 PDK under `$PDK_ROOT`. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that every miss is on the pending list, `signoff/pending`, which the run prints.
 
-Set up the Python packages and run the typical corner of the whole filter:
+Set up the Python packages, draw the core and run the typical corner of the whole filter:
 
     python3 -m pip install pytest==9.2.0 numpy==2.4.6
-    make typ
+    make layout typ
 
-Build everything from source and run the sign-off and the tests, as CI does (`.ci/run`):
+Build everything from source and run the sign-off of both configurations and the tests, as CI does (`.ci/run`):
 
     make test
+
+The other targets run outside CI and print a summary when they end. `JOBS` sets the cores (8 by default) and `OUT` the output folder.
+
+| Target | What it runs |
+|---|---|
+| `make layout` | draws lpf_bias_core with `layout/lpf_bias_core.tcl` into `build/layout` |
+| `make layout-png` | writes the picture of the drawn core in `doc/` (needs `$PYTHON_EXE` with the klayout module) |
+| `make pex` | the trim bench at tt on the extracted core and on the schematic core, side by side |
+| `make corners` | the nominal set at the three corners, and the trim bench at -40, 27 and 125 C |
+| `make mc` | the typical set over ten fixed mismatch seeds at every corner |
+| `make sigma` | the reference current and the untrimmed cutoff over 20 seeds at tt |
+| `make steps` | the cutoff at every trim code at 27 C and 1.8 V |
+| `make drift` | the terms of the cutoff's temperature drift at the trimmed code |
+| `make crossings` | each block's shortest bench at the crossings of process, supply, temperature and passives |
+| `make ota` | the OTA operating point at tt and ss_cold |
