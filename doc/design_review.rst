@@ -206,7 +206,8 @@ as named.
        labelled in the core's top cell.
      - pytest cases refuse a deck that defines lpf_bias_core and one whose
        include defines lpf_rtrim. ``make pex`` puts the extracted and the
-       schematic cutoff side by side (0.992 and 0.992 MHz at tt, -0.04%).
+       schematic cutoff side by side (0.996 and 0.996 MHz at tt, -0.04%, on
+       2026-12-25).
    * - DR-16
      - At ss and -40 C the first core drew nothing until the 10 us ramp
        passed about 1.5 V, 0.12 V under the minimum supply.
