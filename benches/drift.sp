@@ -28,7 +28,9 @@ cnext next 0 4p
 
 * Replica of the reference diode M1 and M1T, gate copied from vbn by an ideal
 * buffer so that its gm can be read without loading the loop. Test fixture
-* only: it stands outside the core.
+* only: it stands outside the core. Its sizes are copied from M1 and M1T of
+* lpf_beta_ref, so change them with that schematic; replica_ua then stays
+* equal to iref_ua, which shows that the copy still matches.
 ecopy gate 0 xcore.vbn 0 1
 vdrain rdrain gate dc 0
 xrep1 rmid rgate 0 0 sky130_fd_pr__nfet_01v8_lvt L=8 W=2.8 nf=1 ad=0.812 as=0.812 pd=6.18 ps=6.18 nrd=0.1036 nrs=0.1036 sa=0 sb=0 sd=0

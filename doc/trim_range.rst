@@ -7,7 +7,9 @@ form the fixed part, and four segments of 1, 2, 4 and 8 strips are each
 bypassed by an nfet_01v8 switch (W = 40 um, nf = 8) when their trim bit is
 high. R_lsb is one strip, so code 0 gives 2.5 times the resistance of code
 15. The schematic is written by ``xschem/lpf_rtrim.py``, so that a change of
-strip length or count is one argument or one table entry.
+strip length or count is one argument or one table entry. The present one was
+written with ``python3 xschem/lpf_rtrim.py --length 5.1 xschem/lpf_rtrim.sch``.
+The layout script's size table must follow the same change.
 
 How the range was set
 ---------------------
