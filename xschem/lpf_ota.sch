@@ -82,7 +82,7 @@ C {devices/lab_pin.sym} 320 -30 0 1 {name=l45 lab=dp}
 C {devices/lab_pin.sym} 320 30 0 1 {name=l46 lab=tail}
 C {devices/lab_pin.sym} 280 0 0 1 {name=l47 lab=inp}
 C {devices/lab_pin.sym} 320 0 0 1 {name=l48 lab=tail}
-T {one reference unit, as M1 of the beta multiplier, so the pair runs at its current density. Body on the common source, in its own p-well} 340 30 0 0 0.2 0.2 {}
+T {sets gm/Id near 7.9 at tt and 27 C and 12.3 at ff_hot and -40 C, where the input bound is 130 mV. Body on the common source, in its own p-well} 340 30 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 0 0 0 {name=M2 L=2 W=0.7 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1820 -30 0 1 {name=l49 lab=dn}
 C {devices/lab_pin.sym} 1820 30 0 1 {name=l50 lab=tail}
