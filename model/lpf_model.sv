@@ -1,0 +1,179 @@
+// Filter real-number model
+
+`timescale 1ns/1fs
+
+module lpf_model #(
+    parameter int  code_ref = 8,
+    parameter real exponent = 0.9,
+    parameter real r_fixed  = 10.0,
+    parameter real r_lsb    = 1.0,
+    parameter real vcm      = 0.9,
+    parameter real c1       = 8.0e-12,
+    parameter real c2       = 4.0e-12,
+    parameter real cp1      = 1.5e-13,
+    parameter real cp2      = 2.5e-13,
+    parameter real gm1      = 3.55e-5,
+    parameter real lag1_deg = 1.1,
+    parameter real go1      = 3.0e-7,
+    parameter real is1      = 8.8e-6,
+    parameter real vs1      = 0.45,
+    parameter real gm2      = 3.55e-5,
+    parameter real lag2_deg = 1.1,
+    parameter real go2      = 3.0e-7,
+    parameter real is2      = 8.8e-6,
+    parameter real vs2      = 0.45
+) (
+    input  logic [3:0] trim,
+    input  real        vin,
+    output real        n1,
+    output real        vout
+);
+
+    localparam real PI = 3.14159265358979323846;
+
+    // The lag of each Gm is measured at 1 MHz and held as a single pole there
+    localparam real LAG_HZ = 1.0e6;
+    localparam real TAU1 = $tan(lag1_deg * PI / 180.0) / (2.0 * PI * LAG_HZ);
+    localparam real TAU2 = $tan(lag2_deg * PI / 180.0) / (2.0 * PI * LAG_HZ);
+
+    // Total node capacitance
+    localparam real CN1 = c1 + cp1;
+    localparam real CN2 = c2 + cp2;
+
+    // Time step: 5 ns, or the shorter lag's time constant when that is
+    // shorter, which keeps the lag inside the stable region of RK4. Holding
+    // the input over a 5 ns step lowers the gain at 1 MHz by only 4e-5. The
+    // step is a whole number of femtoseconds so that every delay is exact.
+    localparam real STEP_LIMIT_FS = 5.0e6;
+    localparam real TAU_SHORT_FS = 1.0e15 * ((TAU1 > 0.0 && (TAU2 <= 0.0 || TAU1 < TAU2)) ? TAU1 : TAU2);
+    localparam int  STEP_FS = (TAU_SHORT_FS > 0.0 && TAU_SHORT_FS < STEP_LIMIT_FS)
+                              ? $rtoi(TAU_SHORT_FS) : $rtoi(STEP_LIMIT_FS);
+    localparam real STEP_S = STEP_FS * 1.0e-15;
+    localparam real STEP_NS = STEP_FS * 1.0e-6;
+
+    // Transconductance at the present code
+    real gm1_now, gm2_now;
+
+    // Lagged OTA currents
+    real i1, i2;
+
+    // Raised after every integration step, for benches that sample in step
+    event stepped;
+
+    function automatic real ladder(input int code);
+        return r_fixed + r_lsb * (15 - code);
+    endfunction
+
+    // Check the parameters
+    initial begin
+        if (code_ref < 0 || code_ref > 15)
+            $fatal(1, "lpf_model: code_ref = %0d is outside 0 to 15", code_ref);
+        if (ladder(15) <= 0.0 || ladder(0) <= 0.0)
+            $fatal(1, "lpf_model: the ladder R = r_fixed + r_lsb*(15 - code) is not positive at every code");
+        if (CN1 <= 0.0 || CN2 <= 0.0)
+            $fatal(1, "lpf_model: node capacitance is not positive");
+        if (gm1 <= 0.0 || gm2 <= 0.0 || is1 <= 0.0 || is2 <= 0.0 || vs1 <= 0.0 || vs2 <= 0.0)
+            $fatal(1, "lpf_model: gm, is and vs must be positive");
+        if (go1 < 0.0 || go2 < 0.0)
+            $fatal(1, "lpf_model: go must not be negative");
+        if (lag1_deg < 0.0 || lag1_deg >= 90.0 || lag2_deg < 0.0 || lag2_deg >= 90.0)
+            $fatal(1, "lpf_model: lag must lie in 0 to 90 degrees");
+        if (STEP_FS < 1)
+            $fatal(1, "lpf_model: a lag of %g and %g degrees needs a step under 1 fs", lag1_deg, lag2_deg);
+    end
+
+    // Follow the code with both Gm. An unknown code turns both OTAs off, so
+    // that it shows in the output rather than being read as code 0.
+    always @* begin
+        if ($isunknown(trim)) begin
+            gm1_now = 0.0;
+            gm2_now = 0.0;
+        end else begin
+            gm1_now = gm1 * (ladder(code_ref) / ladder(trim)) ** exponent;
+            gm2_now = gm2 * (ladder(code_ref) / ladder(trim)) ** exponent;
+        end
+    end
+
+    // Current that each OTA's pair delivers, before the lag
+    function automatic real pair_current(input real gm, input real is, input real vd);
+        return is * $tanh(gm * vd / is);
+    endfunction
+
+    // Time derivatives of the four states
+    task automatic derivatives(
+        input  real vin_now, input real n1_now, input real vout_now, input real i1_now, input real i2_now,
+        output real dn1, output real dvout, output real di1, output real di2
+    );
+        real pair1, pair2, out1, out2;
+
+        pair1 = pair_current(gm1_now, is1, vin_now - vout_now);
+        pair2 = pair_current(gm2_now, is2, n1_now - vout_now);
+
+        // A zero lag leaves the current algebraic
+        if (TAU1 > 0.0) begin
+            out1 = i1_now;
+            di1 = (pair1 - i1_now) / TAU1;
+        end else begin
+            out1 = pair1;
+            di1 = 0.0;
+        end
+        if (TAU2 > 0.0) begin
+            out2 = i2_now;
+            di2 = (pair2 - i2_now) / TAU2;
+        end else begin
+            out2 = pair2;
+            di2 = 0.0;
+        end
+
+        dn1 = (out1 - go1 * (n1_now - vcm)) / CN1;
+        dvout = (out2 - go2 * (vout_now - vcm)) / CN2;
+    endtask
+
+    function automatic real clip(input real value, input real swing);
+        if (value > vcm + swing)
+            return vcm + swing;
+        if (value < vcm - swing)
+            return vcm - swing;
+        return value;
+    endfunction
+
+    // Integrate with fourth-order Runge-Kutta, the input held over each step
+    initial begin
+        real vin_held, h;
+        bit unknown_reported;
+        real k1n, k1v, k1a, k1b, k2n, k2v, k2a, k2b, k3n, k3v, k3a, k3b, k4n, k4v, k4a, k4b;
+
+        n1 = vcm;
+        vout = vcm;
+        i1 = 0.0;
+        i2 = 0.0;
+        h = STEP_S;
+        unknown_reported = 0;
+
+        forever begin
+            #(STEP_NS);
+
+            // Report each stretch of unknown code once
+            if ($isunknown(trim) && !unknown_reported)
+                $display("lpf_model: trim = %b is unknown at %0.3f ns, both OTAs are off", trim, $realtime);
+            unknown_reported = $isunknown(trim);
+
+            vin_held = vin;
+            derivatives(vin_held, n1, vout, i1, i2, k1n, k1v, k1a, k1b);
+            derivatives(vin_held, n1 + h / 2 * k1n, vout + h / 2 * k1v, i1 + h / 2 * k1a, i2 + h / 2 * k1b,
+                        k2n, k2v, k2a, k2b);
+            derivatives(vin_held, n1 + h / 2 * k2n, vout + h / 2 * k2v, i1 + h / 2 * k2a, i2 + h / 2 * k2b,
+                        k3n, k3v, k3a, k3b);
+            derivatives(vin_held, n1 + h * k3n, vout + h * k3v, i1 + h * k3a, i2 + h * k3b,
+                        k4n, k4v, k4a, k4b);
+
+            // Stop each node at its swing limit, which the OTA can't drive past
+            n1 = clip(n1 + h / 6 * (k1n + 2 * k2n + 2 * k3n + k4n), vs1);
+            vout = clip(vout + h / 6 * (k1v + 2 * k2v + 2 * k3v + k4v), vs2);
+            i1 = i1 + h / 6 * (k1a + 2 * k2a + 2 * k3a + k4a);
+            i2 = i2 + h / 6 * (k1b + 2 * k2b + 2 * k3b + k4b);
+            -> stepped;
+        end
+    end
+
+endmodule
