@@ -100,8 +100,18 @@ Planted OTA slip
 
 ``tests/faults/ota_pair_slip.patch`` draws the input pair at twice its width
 for the same tail current, which raises gm/Id. The re-trim then lowers the
-bias current to bring Gm back, so the bound falls further. On a patched copy
-at -40 C the bound read 94.5 mV at tt (code 3), 102.4 mV at ss_cold (code 8)
-and 94.5 mV at ff_hot (code 0), so each of the three corners catches it
-there. The [[fault]] entry reruns the row at every corner and temperature in
-the sign-off run.
+bias current to bring Gm back, so the bound falls further. The swing bench
+on a patched copy (``signoff sim signoff/lpf.toml swing`` at every corner and
+temperature, 2026-12-25) read the following.
+
+========  ====  ==========  ==========  ==========
+Corner    Code  -40 C (mV)  27 C (mV)   125 C (mV)
+========  ====  ==========  ==========  ==========
+tt        3     90.2        116.1       151.6
+ss_cold   8     97.7        128.6       172.5
+ff_hot    0     90.2        115.7       151.3
+========  ====  ==========  ==========  ==========
+
+Five of the nine points catch the slip: every corner at -40 C, and tt and
+ff_hot at 27 C. At ff_hot the search also ends at code 0. The [[fault]]
+entry reruns the row at every corner and temperature in the sign-off run.
