@@ -43,7 +43,7 @@ build/layout/lpf_bias_core.gds: layout/lpf_bias_core.tcl
 
 # Picture of the drawn core for the documents
 layout-png: build/layout/lpf_bias_core.gds
-	@$${PYTHON_EXE:?set PYTHON_EXE to the Python with the klayout module} layout/plot_layout.py
+	@$${PYTHON_EXE:?set PYTHON_EXE to the Python with the klayout module} doc/figures/plot_layout.py
 
 # Manual runs outside CI: JOBS cores, each target in its own folder under OUT
 JOBS ?= 8
@@ -122,12 +122,58 @@ crossings: netlist
 	if [ $$status -ne 0 ]; then echo "crossings: a run failed or a crossing missed, see above"; fi; \
 	exit $$status
 
+# Input bound at every corner and temperature, after the 27 C trim
+.PHONY: swing model
+swing: netlist layout
+	$(SIM) --out $(OUT)/swing signoff/lpf.toml swing --corner $(CORNERS) --at temp=-40,27,125
+
+# Real-number model against the transistor filter at every corner
+model: netlist layout
+	$(SIM) --out $(OUT)/model signoff/lpf.toml model --corner $(CORNERS)
+
+# Run the trim register through the stock flow
+.PHONY: flow
+flow:
+	$(PYTHON) flow/run_flow.py --work build/flow
+
 # Trim bench on the extracted and on the schematic bias core
 pex: netlist layout
 	@$(PYTHON) tools/pex.py layout signoff/lpf.toml
 	$(SIM) --out $(OUT)/pex_extracted signoff/lpf.toml trim --corner tt --samples 0
 	$(SIM) --out $(OUT)/pex_schematic signoff/lpf.toml trim --corner tt --samples 0 --schematic
 	@$(PYTHON) tools/pex.py compare $(OUT)/pex_extracted $(OUT)/pex_schematic
+
+# Real-number model and trim register, in Icarus
+MODEL_RECORDS ?= build/records/model
+MODEL_PARAMS := $(OUT)/model_records/spec/model/tt/model_parameters.json
+LOGIC_WORK ?= build/logic
+.PHONY: model-records logic
+
+# THD over input level at 200 kHz and at the 1.27 MHz peak of OTA1's current,
+# and a long output spectrum, on the model with the parameters that the model
+# bench measures at tt
+model-records: netlist layout
+	$(SIM) --out $(OUT)/model_records signoff/lpf.toml model --corner tt
+	@mkdir -p $(MODEL_RECORDS)
+	@status=0; \
+	for tone in 200e3 1.27e6; do \
+	  $(PYTHON) tools/model_records.py --params $(MODEL_PARAMS) --frequency $$tone \
+	    --out $(MODEL_RECORDS)/tone_$$tone > $(MODEL_RECORDS)/records_$$tone.txt || status=1; \
+	  cat $(MODEL_RECORDS)/records_$$tone.txt; \
+	done; exit $$status
+
+# Trim register bench and reset test
+logic:
+	$(PYTHON) tools/logic_bench.py --work $(LOGIC_WORK)
+
+# Plots and datasheet of one whole sign-off run, by default that of signoff/lpf.toml
+DATASHEET_RUN ?= build/signoff/lpf
+.PHONY: figures datasheet
+figures:
+	$(PYTHON) doc/figures/plot_figures.py --run $(DATASHEET_RUN)
+
+datasheet: figures
+	$(PYTHON) tools/datasheet.py --run $(DATASHEET_RUN)
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -30,10 +30,11 @@ as named.
      - The pair runs at gm/Id of at most 8 at tt and 27 C, which leaves about
        135 mV in the worst case. The input_bound row runs at -40, 27 and
        125 C at every corner.
-     - The ``ota`` deck prints the pair's gm/Id (exists, ``make ota``): 7.62
-       at tt and 0.90 V, 8.58 at ss_cold, both at the trimmed code. The swing
-       bench with the bound beside gm/Id does not exist yet and is on the
-       pending list.
+     - The swing bench prints the bound with the pair's gm/Id beside it at
+       every corner and at -40, 27 and 125 C (``make swing``, 2026-12-25).
+       gm/Id is 7.86 at tt and 27 C (196.6 mV) and 12.35 at ff_hot and
+       -40 C, the worst case, where the bound is 124.6 mV against 120 mV
+       (see the note Input bound).
    * - DR-2
      - A second OTA pole at fp raises the cutoff by about 1.45 f0/fp, +2.9% at
        50 MHz and +7.4% at 20 MHz, while peaking hardly moves. A model built
@@ -42,10 +43,13 @@ as named.
      - The OTA's second pole is held at 50 MHz or more. The model will take the
        magnitude and phase of Gm at 1 MHz, the OTA capacitances, and C1 and C2
        from the netlist.
-     - The ``ota`` deck prints the phase of Gm at 1 MHz (exists, ``make
-       ota``): -0.94 degrees at tt, a single pole at 61 MHz, and 73 MHz at
-       ss_cold. The model bench and its self-test with a pole at 30 f0 do not
-       exist yet and are on the pending list.
+     - The model bench takes the lag of Gm at 1 MHz (0.86, 0.72 and 1.07
+       degrees at tt, ss_cold and ff_hot), the OTA capacitances and the MIM
+       capacitors at the corner, and its cutoff agrees with the transistors'
+       within 0.12%, 0.17% and 0.19% (``make model``, 2026-12-25). The
+       self-test with a pole at 30 f0 in each OTA reads a shift of +4.859%
+       against +4.865% from the equations (``tests/test_model.py``, see the
+       note Real-number model).
    * - DR-3
      - Equal resistor steps left code 8 off centre, so ff_hot ran out of range
        at code 0 near 1.04 MHz and reached 1.08 to 1.11 MHz at -40 C. Switch
@@ -79,15 +83,20 @@ as named.
      - Medium
      - The planted OTA slip is an input pair drawn at twice the reference
        device's width per unit current, which raises gm/Id.
-     - The fault run of input_bound does not exist yet (it needs the swing
-       bench) and is on the pending list.
+     - ``tests/faults/ota_pair_slip.patch`` doubles the pair's width. On a
+       patched copy the swing bench reads 90.2 to 172.5 mV, and five of the
+       nine points miss 120 mV: every corner at -40 C, and tt and ff_hot at
+       27 C (see the note Input bound). The [[fault]] entry runs it in the
+       sign-off run.
    * - DR-6
      - The published 3 MHz case is worked over 0 to 3 MHz. Over the product's
        0 to 10 MHz band the same code gives a 4% higher transadmittance peak.
      - Low
      - The top of the band is an argument of the input-limit calculation.
-     - Tests for both bands do not exist yet (the calculation is on the pending
-       list).
+     - ``tests/test_input_limit.py`` reproduces the published case over 0 to
+       3 MHz (1630 uA/V, 665 uA/V and 343.5 mV) and shows abs(Y1)max rising
+       to 1692 uA/V and the bound falling to 331 mV over 0 to 10 MHz, with
+       cases where Vs binds and where Is binds.
    * - DR-7
      - At ss, -40 C and 1.62 V the tail would keep only 0.08 V at a 0.78 V
        input, and pfet_01v8 mirror diodes would push OTA2's pair out of

@@ -1,0 +1,316 @@
+Real-number model
+=================
+
+``model/lpf_model.sv`` is a real-number SystemVerilog model of the filter's
+two integrators. It runs in Icarus Verilog (``iverilog -g2012``) and carries
+what moves the cutoff in the transistor filter: each OTA's Gm and its excess
+phase at 1 MHz, its output conductance, its current and swing limits, and
+the parasitic capacitance on both nodes. Its 4-bit trim input follows the
+same ladder law as the bias core, so the model answers at every code. The
+model row of the specification compares its cutoff with the transistor
+filter's at the same corner and code.
+
+The model holds no cutoff parameter. The cutoff comes out of the equations
+below and their parameters only.
+
+Ports
+-----
+
+=====  =========  =========  ================================================
+Port   Direction  Type       Function
+=====  =========  =========  ================================================
+trim   input      4 bits     trim code, from the trim register
+vin    input      real (V)   filter input, about vcm
+n1     output     real (V)   first integrator node (C1)
+vout   output     real (V)   filter output (C2)
+=====  =========  =========  ================================================
+
+The model also raises the event ``stepped`` after each integration step,
+which testbenches use to sample in step with it.
+
+Equations
+---------
+
+OTA1 drives n1 from vin - vout, and OTA2 drives vout from n1 - vout. For OTA
+k, with vd its input difference:
+
+.. code-block:: text
+
+    p_k        = Is_k * tanh(Gm_k * vd / Is_k)
+    tau_k di_k/dt = p_k - i_k,            tau_k = tan(lag_k) / (2*pi * 1 MHz)
+    (c1 + cp1) dn1/dt  = i_1 - go1 * (n1 - vcm)
+    (c2 + cp2) dvout/dt = i_2 - go2 * (vout - vcm)
+
+The tanh limit has a small-signal slope of exactly Gm and saturates at plus
+or minus Is, so a small signal sees the plain Gm and a large one the OTA's
+full current. The first-order lag acts on the pair's current, as the mirror
+poles do in the OTA, and its time constant gives exactly the measured phase
+lag at 1 MHz. With a lag of zero the current follows p_k at once. Each node
+is held inside vcm plus or minus Vs of the OTA that drives it: a step that
+would carry it past the limit stops it there.
+
+Both Gm follow the trim code through the reference resistor:
+
+.. code-block:: text
+
+    R(code)  = r_fixed + r_lsb * (15 - code)
+    Gm(code) = gm * (R(code_ref) / R(code)) ** exponent
+
+An unknown code (X or Z) turns both OTAs off, and the model prints a line
+saying so, so that it can't pass as a valid code.
+
+In small signal the model is
+
+.. code-block:: text
+
+    Y_k(s) = Gm_k / (1 + s*tau_k)
+    H(s)   = Y1*Y2 / ((s*(c1 + cp1) + go1) * (s*(c2 + cp2) + go2 + Y2) + Y1*Y2)
+
+which reduces to the Butterworth response of the architecture with no lag,
+no go and no parasitics.
+
+Parameters
+----------
+
+Every parameter is a module parameter. The defaults are the design values,
+and ``tests/cases/model_design.json`` holds the same values.
+
+==========  =====  ====================================================  ============
+Parameter   Unit   Meaning                                               Design value
+==========  =====  ====================================================  ============
+code_ref           code at which gm1 and gm2 hold                         8
+exponent           Gm goes as R(code) to the power -exponent             0.9
+r_fixed     unit   fixed part of the ladder                              10
+r_lsb       unit   one code of the ladder                                1
+vcm         V      DC level of every node                                0.9
+c1          F      capacitor on n1                                       8e-12
+c2          F      capacitor on vout, with the 1 pF load                 4e-12
+cp1         F      parasitic capacitance on n1                           1.5e-13
+cp2         F      parasitic capacitance on vout                         2.5e-13
+gm1, gm2    A/V    low-frequency Gm of OTA1 and OTA2 at code_ref         3.55e-5
+lag1_deg,   deg    phase lag of Gm at 1 MHz, positive for a lag           1.1
+lag2_deg
+go1, go2    S      output conductance to vcm                             3.0e-7
+is1, is2    A      largest output current                                8.8e-6
+vs1, vs2    V      largest swing of the driven node about vcm            0.45
+==========  =====  ====================================================  ============
+
+A parameter file is a JSON object with exactly these keys in SI units. A
+missing or unknown key, a value that is not a number, and a value that is
+not finite (NaN, Infinity) are refused with an error that names the key.
+The model itself stops with an error for a code_ref outside 0 to 15, a
+ladder that is not positive at every code, a non-positive capacitance, Gm,
+Is or Vs, a negative go, and a lag outside 0 to 90 degrees.
+
+Parameters from the transistor sweeps
+-------------------------------------
+
+The model row's bench (``tools/model_bench.py``) measures every parameter on
+the transistor circuit of the corner. It first runs the 27 C trim search and
+passes the code it picks as code_ref, then takes the parameters as follows:
+
+* gm from the OTA deck (``benches/ota_limits.sp``) as the real part of Gm at
+  10 kHz with the output at AC ground, and lag as the phase of Gm at 1 MHz.
+  The model's Gm at 1 MHz is gm times cos(lag), which differs from gm by
+  0.02% at a lag of 1.2 degrees.
+* go from the same deck, as the output conductance.
+* Is as the least switched output current over the input common modes
+  0.78, 0.90 and 1.02 V in both directions, where the off device of the
+  pair carries 1% of the tail.
+* Vs as how far the output moves from 0.9 V before its current falls to 90%,
+  in the weaker direction.
+* c1 and c2 from the MIM capacitors on n1 and vout in the netlist (c2 with
+  the 1 pF load), each simulated at the corner. cp1 adds the plain
+  capacitors on n1, OTA1's output capacitance and OTA2's non-inverting input
+  capacitance. cp2 adds the plain capacitors on vout, OTA2's output and
+  inverting input capacitance and OTA1's inverting input capacitance.
+* exponent from the Gm at code_ref and at a code four codes away, averaged
+  over both OTAs, and r_fixed and r_lsb from the ladder's generator
+  (``xschem/lpf_rtrim.py``).
+
+The bench writes the parameters to ``model_parameters.json`` in its run
+folder and calls ``cutoff_hz()`` from ``tools/model_run.py``.
+
+Integration
+-----------
+
+The model integrates its four states (n1, vout and the two lagged currents)
+with the classical fourth-order Runge-Kutta method at a fixed step. The step
+is 5 ns, or the shorter lag's time constant when that is shorter (3.06 ns at
+a lag of 1.1 degrees), which keeps the lag inside the method's stable
+region. Below 1.8 degrees the step follows the lag, so a run at a lag of
+0.1 degree takes about 11 times as long as one at 1.1 degrees. The input is
+held over each step, which lowers the gain at 1 MHz by about 4e-5
+at 5 ns. The Runge-Kutta error itself is far smaller.
+
+Cutoff measurement
+------------------
+
+``model/lpf_model_cutoff_tb.sv`` drives the model with 1 mV sine tones and
+reads each gain from single-bin sums of the input and output over a window
+that holds a whole number of cycles in a whole number of steps. Each tone
+settles for 4 periods of the natural frequency first. The DC gain comes from
+tones at a twentieth and a tenth of the natural frequency: the squared gain
+is even in frequency, so the two readings cancel its f^2 term. The bench
+then brackets the point 3.01 dB below the DC gain, bisects in log frequency
+and interpolates log gain over log frequency inside the last bracket. The
+natural frequency only places the tones and the first bracket, and a bracket
+that does not hold the -3 dB point is widened or fails.
+
+Run it from the project's root:
+
+.. code-block:: text
+
+    python3 tools/model_run.py --params tests/cases/model_design.json --code 8 --work build/model
+
+It prints ``cutoff_hz = X`` and leaves the compiled bench and its log in the
+work folder. A cutoff takes 1 to 2 s of Icarus time. From Python,
+``cutoff_hz(parameters, code, work_folder)`` returns the same value, and
+raises on an Icarus error, an unexpected output line, or a missing or
+garbled cutoff.
+
+Self-test
+---------
+
+``tests/test_model.py`` checks the model against the exact -3 dB point of
+its small-signal equations, found by bisection in Python. The ideal
+parameter set (``tests/cases/model_ideal.json``) has no lag, go or
+parasitics, and Is and Vs large enough never to act, so its cutoff is
+f0 = Gm/(2*pi*sqrt(C1*C2)) = 0.998788 MHz. The pole set
+(``tests/cases/model_pole30.json``) adds a lag of atan(1/30) to each OTA,
+which is a pole at 30 MHz. Every case must hold within 0.2% of f0.
+
+==============================  ==============  ==============  ==========
+Case                            Equations       Model           Error
+==============================  ==============  ==============  ==========
+Ideal, code 8                   0.998788 MHz    0.998733 MHz    -0.006%
+Pole at 30 MHz in each OTA      1.047376 MHz    1.047319 MHz    -0.005%
+Shift from the pole             +4.865%         +4.859%         -0.006 points
+Design values, code 0           0.701533 MHz    0.701518 MHz    -0.002%
+Design values, code 8           1.001939 MHz    1.001907 MHz    -0.003%
+Design values, code 15          1.643934 MHz    1.643823 MHz    -0.007%
+Ideal, code 15 over code 0      2.28111         2.28090         -0.009%
+Ideal, Gm doubled               1.997577 MHz    1.997214 MHz    -0.018%
+==============================  ==============  ==============  ==========
+
+The ratio of code 15 to code 0 is (25/10)^0.9 by the ladder law, and the
+doubled Gm doubles the cutoff, so a factor of 2 or a code law that runs the
+wrong way fails. The tests also refuse a missing, unknown, non-numeric and
+non-finite key, a file that is not JSON, a missing file, a lag that the
+model rejects, and bench output with a missing, repeated or garbled cutoff.
+Run them with ``python3 -m pytest tests/test_model.py``.
+
+Trim register bench
+-------------------
+
+``tb/lpf_trim_reg_tb.sv`` connects the trim register's output to the
+model's trim input, with the model at its design values, and clocks the
+register at 10 MHz. It checks the code in the register and at the model
+after power-up in reset, release, a single load (not before its clock
+edge), a code change without a strobe, loads on three consecutive clocks, a
+reset asserted between clock edges, a strobe held through reset, and codes
+0 and 15. At codes 8, 3, 15, 8, 0 and 15 it measures the gain of a 2 mV
+tone at 1 MHz. Each gain must match the small-signal equations at the
+ladder law's Gm within 0.5%, and must rise or fall with the code from the
+previous one. The model's own error and the tanh's compression at 2 mV are
+each under 1e-4, while one code moves that gain by 2.7% (14 to 15) to 6.5%.
+The bench prints one line for each failure and ends with ``failures = N``.
+
+``tb/lpf_trim_reg_reset_tb.sv`` starts with every input unknown, drives the
+reset low 1 ns after power-up and counts the output bits that are X or Z at
+three points: after the reset with no clock edge, after three clocks in
+reset with load and code still unknown, and after the first clock with the
+reset released. It prints ``unknown_outputs = N``. The reset is not driven
+at time zero itself, because the register's process may not yet wait on the
+falling edge then.
+
+``tools/logic_bench.py`` compiles and runs both in ``$SIGNOFF_DIR`` (or the
+folder given with ``--work``) and prints ``failures`` and
+``unknown_outputs`` for the logic_bench and logic_reset rows. It fails on a
+compile or run error, a missing or garbled figure, a line it can't parse,
+and a failure count that differs from the number of failure lines. Run it by
+hand with ``make logic``.
+
+``tests/faults/trim_reset_slip.patch`` is a deliberate test bug that sets
+the reset code to 7. Applied to a copy of the project, it gives
+``failures = 10``.
+
+Agreement with the transistors
+------------------------------
+
+``make model`` runs the model bench at the three corners. On 2026-12-25, on
+schematic OTAs with the extracted core, it gave the following.
+
+========  ====  =======  =========  ===========  ===========  =========
+Corner    Code  Lag      Exponent   Transistors  Model        Error
+========  ====  =======  =========  ===========  ===========  =========
+tt        9     0.86 deg 0.927      0.99563 MHz  0.99684 MHz  +0.12%
+ss_cold   13    0.72 deg 0.941      0.96457 MHz  0.96620 MHz  +0.17%
+ff_hot    3     1.07 deg 0.877      1.0233 MHz   1.0252 MHz   +0.19%
+========  ====  =======  =========  ===========  ===========  =========
+
+The model_agreement row allows 3%.
+
+Records
+-------
+
+``make model-records`` runs the model bench at tt, then
+``tools/model_records.py`` on the ``model_parameters.json`` that the bench
+wrote, once with a 200 kHz tone and once at 1.27 MHz, where abs(Y1) and so
+OTA1's current peak. The outputs go to ``build/records/model``
+(``MODEL_RECORDS``). The records below were made on 2026-12-25 with the tt
+parameters of that run: code 9, gm 34.81 uA/V, lag 0.86 degrees, Is 8.71 uA
+and Vs 0.60 V for each OTA, and 8.021 pF and 4.029 pF on n1 and vout. At
+these values the swing bench's input bound is 196.6 mV.
+
+Each level runs 20 cycles of the tone after 20 us of settling, and the THD
+sums harmonics 2 to 9. The tone is rounded so that the window holds a whole
+number of steps.
+
+===========  =========  =========  ======  ==========  ===========  ===========
+Input (mV)   200 kHz    200 kHz    200     1.27 MHz    1.27 MHz     1.27 MHz
+             THD (dBc)  gain       kHz     THD (dBc)   gain         n1 peak
+                                   vout                             (mV)
+                                   (mV)
+===========  =========  =========  ======  ==========  ===========  ===========
+20           -97.6      0.9986     20.0    -74.9       0.5187       14.0
+50           -81.7      0.9986     49.9    -59.2       0.5100       34.5
+100          -69.6      0.9985     99.9    -47.9       0.4821       65.8
+150          -62.4      0.9984     149.8   -41.9       0.4442       91.9
+200          -57.3      0.9981     199.7   -38.1       0.4035       112.8
+250          -53.3      0.9978     249.7   -35.6       0.3645       129.0
+300          -50.0      0.9974     299.7   -33.7       0.3293       141.5
+350          -47.1      0.9969     349.6   -32.3       0.2984       151.3
+400          -44.5      0.9961     399.6   -31.3       0.2715       158.9
+===========  =========  =========  ======  ==========  ===========  ===========
+
+The even harmonics lie below -250 dBc, the floor of the arithmetic, because
+the tanh is odd, so the distortion is almost all third harmonic and grows
+by about 12 dB for each doubling of the input, as a cubic term does. At
+200 kHz OTA1 sees only about 0.29 times the input, so even 400 mV leaves the
+gain within 0.3% and no node reaches its swing limit. At 1.27 MHz OTA1 sees
+1.27 times the input, and the gain is compressed by 22% at the 196.6 mV bound
+(0.4035 against 0.5187), where the tanh of a current that would reach Is
+gives 0.76 of it. The bound therefore marks heavy compression of the
+out-of-band input that an anti-alias filter sees, rather than the onset of
+distortion.
+
+The long record is 500 cycles of a 100 mV tone after the same settling.
+Its spectrum up to 2.05 MHz is written to ``spectrum.csv`` in each output
+folder, beside ``thd_levels.csv``. At 200 kHz the harmonics are as follows.
+
+==========================  ==================
+Line                        Level (dBc)
+==========================  ==================
+HD3                         -69.6
+HD5                         -122.5
+HD7                         -173.3
+HD9                         -224.2
+Even harmonics              below -277
+Highest other bin           -220.7 (200.4 kHz)
+==========================  ==================
+
+The model holds no distortion other than the OTA's current limit, so its
+-69.6 dBc at 100 mV and 200 kHz lies far below the transistor thd bench's
+worst case of -50 dBc. The rest of the transistor distortion comes from
+effects that the model does not hold.
