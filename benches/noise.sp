@@ -25,5 +25,6 @@ noise v(vout) vsig dec 20 1k 1meg
 setplot noise2
 let noise_uvrms = onoise_total*1e6
 echo "noise_uvrms = $&noise_uvrms"
+wrdata noise_density.txt noise1.onoise_spectrum
 .endc
 .end

@@ -39,6 +39,7 @@ alterparam on=0
 reset
 tran 10n 30u uic
 meas tran idd_ramp avg i(vsupply) from=29.5u to=30u
+wrdata startup_ramp.txt i(vsupply)
 let settle_pct = 100*abs(idd_ramp/$idd_on_text - 1)
 echo "settle_pct = $&settle_pct"
 

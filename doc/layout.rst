@@ -8,11 +8,11 @@ wires them on metal 1 to metal 3. ``make layout`` runs it in batch and writes
 ``build/layout/lpf_bias_core.gds`` in under a second. The cell measures
 92.4 um by 112.0 um (10,347 um2).
 
-.. image:: lpf_bias_core_layout.png
+.. image:: figures/lpf_bias_core_layout.png
    :width: 600
 
 The picture is written from the GDS by ``make layout-png``
-(``layout/plot_layout.py``).
+(``doc/figures/plot_layout.py``).
 
 Floorplan
 ---------

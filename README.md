@@ -29,24 +29,35 @@ ashtrack_lpf is a 1 MHz second-order Butterworth gm-C low-pass filter on SKY130,
 
 The figures below come from one whole sign-off run, `signoff run signoff/lpf.toml` on 2026-12-25, at the three corners (tt at 27 C and 1.8 V, ss_cold at -40 C and 1.62 V, ff_hot at 125 C and 1.98 V). Every filter bench simulates the drawn bias core as extracted by that run (capacitance only) around the schematic netlists of the OTAs and the capacitors, so each figure comes from the extracted core with schematic OTAs. Each is the worst over the corners, temperatures and mismatch samples that its row covers. The cutoff rows carry ten fixed mismatch samples at every corner and at -40, 27 and 125 C, and every sample is trimmed by its own 27 C code search. The ac, thd, noise and step benches run at the code that the search picks for the corner.
 
+The datasheet, `doc/datasheet.md`, is written from the same sign-off run by `make datasheet` and gives every row with its netlist, where its worst figure lies and the run that made it.
+
+<!-- results: written by make datasheet -->
+
+Figures from `signoff run signoff/lpf.toml --out build/signoff/h3_run` on 2026-12-25 09:24 UTC (SIGNOFF FAIL), at commit bc77fb4d23d664bb917273b59a9d26972897e7d7 with local changes.
+
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
-| Cutoff after the 27 C trim, 90 samples | 0.9 to 1.1 MHz | 0.931 MHz | ss_cold, 125 C, sample 5 | met |
-| Cutoff within 5% (stretch) | 0.95 to 1.05 MHz | 0.931 MHz | ss_cold, 125 C, sample 5 | missed (6 of 90), pending |
-| Untrimmed cutoff at code 8 | reported | 0.647 to 1.366 MHz | ss_cold to ff_hot, -40 C | measured |
-| Passband peaking | at most 1 dB | 0.003 dB | ff_hot | met |
-| THD, 100 mV peak at 200 kHz | at most -35 dBc | -50.0 dBc | ss_cold | met |
-| THD (stretch) | at most -40 dBc | -50.0 dBc | ss_cold | met |
-| Output noise, 1 kHz to 1 MHz | at most 200 uVrms | 175.3 uVrms | ff_hot | met |
-| Bias settling after start-up | at most 5% | 0.003% | ss_cold | met |
-| Supply current | at most 80 uA | 43.7 uA | tt | met |
-| Rejection at 4 MHz, tt with 10 mismatch samples | at least 20 dB | 24.6 dB | tt, sample 10 | met |
-| Rejection at 4 MHz, every corner | at least 15 dB | 20.1 dB | ff_hot | met |
-| Overshoot for a 20 mV step | at most 15% | 4.7% | ff_hot | met |
-| Input bound | at least 120 mV | | | swing bench not built, pending |
-| Model against transistors | at most 3% | | | model not built, pending |
-| Trim register bench and reset | 0 failures, 0 unknown outputs | | | logic not built, pending |
-| Trim register routing and slack | 0 violations, slack at least 0 ns | | | flow not built, pending |
+| Cutoff after the 27 C trim (`cutoff`) | 0.9 to 1.1 MHz | 0.931 MHz | ss_cold, 125 C, sample 5 | met |
+| Cutoff within 5% (`cutoff_5pct`) | 0.95 to 1.05 MHz | 0.931 MHz | ss_cold, 125 C, sample 5 | missed, stretch |
+| Untrimmed cutoff at code 8 (`cutoff_untrimmed`) | none, reported | 0.6468 to 1.366 MHz | ss_cold, -40 C, sample 6 to ff_hot, -40 C, sample 10 | measured, stretch |
+| Passband peaking (`peaking`) | at most 1 dB | 0.003261 dB | ff_hot, 125 C | met |
+| THD, 100 mV peak at 200 kHz (`thd`) | at most -35 dBc | -50.02 dBc | ss_cold, -40 C | met |
+| THD, 100 mV peak at 200 kHz (`thd_40`) | at most -40 dBc | -50.02 dBc | ss_cold, -40 C | met, stretch |
+| Output noise, 1 kHz to 1 MHz (`noise`) | at most 200 uVrms | 175.2 uVrms | ff_hot, 125 C | met |
+| Bias settling after start-up (`settle`) | at most 5% | 0.002703% | ss_cold, -40 C | met |
+| Supply current (`idd`) | at most 80 uA | 43.75 uA | tt, 27 C | met |
+| Input bound (`input_bound`) | at least 120 mV | 124.6 mV | ff_hot, -40 C | met |
+| Rejection at 4 MHz, tt with mismatch (`function_tt`) | at least 20 dB | 24.65 dB | tt, 27 C, sample 10 | met |
+| Rejection at 4 MHz, every corner (`function`) | at least 15 dB | 20.11 dB | ff_hot, 125 C | met |
+| Overshoot for a 20 mV step (`stability`) | at most 15% | 4.716% | ff_hot, 125 C | met |
+| Model against transistors (`model_agreement`) | at most 3% | 0.1901% | ff_hot, 125 C | met |
+| Trim register bench (`logic_bench`) | at most 0 | 0 | no corner | met |
+| Trim register reset (`logic_reset`) | at most 0 | 0 | no corner | met |
+| Trim register routing (`route`) | at most 0 | 0 | no corner | met |
+| Trim register setup slack (`setup_slack`) | at least 0 ns | 12.64 ns | no corner | met |
+| Trim register hold slack (`hold_slack`) | at least 0 ns | 0.1725 ns | no corner | met |
+
+<!-- end of results -->
 
 The drawn core is signed off on its own by `signoff run signoff/lpf_bias_core.toml` (kind analog): zero DRC errors in the kit's KLayout deck and in Magic's full rules, an LVS match of its 60 devices, and core_settle of at most 0.0026% (ss_cold) on the extracted core alone, with each output loaded by the OTA's bias input. The cell is 92.4 um by 112.0 um, and the planted layout slip fails LVS.
 
@@ -56,11 +67,11 @@ The whole of `.ci/run` on a clean clone, with both sign-off runs, the planted fa
 
 ## Setting up and running
 
-You need `signoff`, the project's sign-off command, with ngspice, xschem, Magic, Netgen and KLayout and the SKY130 PDK under `$PDK_ROOT`. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that every miss is on the pending list, `signoff/pending`, which the run prints.
+You need `signoff`, the project's sign-off command, with ngspice, xschem, Magic, Netgen, KLayout, Icarus Verilog, Yosys and OpenROAD, the SKY130 PDK under `$PDK_ROOT` and OpenROAD-flow-scripts under `$FLOW_HOME`. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that every miss is on the pending list, `signoff/pending`, which the run prints.
 
 Set up the Python packages, draw the core and run the typical corner of the whole filter:
 
-    python3 -m pip install pytest==9.2.0 numpy==2.4.6
+    python3 -m pip install pytest==9.2.0 numpy==2.4.6 matplotlib==3.11.2
     make layout typ
 
 Build everything from source and run the sign-off of both configurations and the tests, as CI does (`.ci/run`):
@@ -72,7 +83,7 @@ The other targets run outside CI and print a summary when they end. `JOBS` sets 
 | Target | What it runs |
 |---|---|
 | `make layout` | draws lpf_bias_core with `layout/lpf_bias_core.tcl` into `build/layout` |
-| `make layout-png` | writes the picture of the drawn core in `doc/` (needs `$PYTHON_EXE` with the klayout module) |
+| `make layout-png` | writes the picture of the drawn core in `doc/figures/` (needs `$PYTHON_EXE` with the klayout module) |
 | `make pex` | the trim bench at tt on the extracted core and on the schematic core, side by side |
 | `make corners` | the nominal set at the three corners, and the trim bench at -40, 27 and 125 C |
 | `make mc` | the typical set over ten fixed mismatch seeds at every corner |
@@ -81,3 +92,13 @@ The other targets run outside CI and print a summary when they end. `JOBS` sets 
 | `make drift` | the terms of the cutoff's temperature drift at the trimmed code |
 | `make crossings` | each block's shortest bench at the crossings of process, supply, temperature and passives |
 | `make ota` | the OTA operating point at tt and ss_cold |
+| `make swing` | the input bound after the 27 C trim at every corner and at -40, 27 and 125 C |
+| `make model` | the real-number model against the transistor filter at every corner |
+| `make model-records` | THD over input level and a long spectrum on the model, with the parameters measured at tt |
+| `make logic` | the trim register bench and reset test in Icarus |
+| `make flow` | the trim register through the stock OpenROAD flow, timed at the slow and fast corners |
+| `make datasheet` | the plots under `doc/figures/` and `doc/datasheet.md` from a whole sign-off run (`DATASHEET_RUN`, by default `build/signoff/lpf`) |
+
+## Model and logic
+
+The real-number model (`model/lpf_model.sv`) runs in Icarus and takes every parameter from OTA sweeps that its bench makes at the same corner (see `doc/model.rst`). The input bound is worked out by `tools/input_limit.py` from the same kind of sweeps (see `doc/input_bound.rst`). The trim register (`rtl/lpf_trim_reg.sv`) resets to code 8 and loads a code on a strobe. Its bench drives it together with the model, and `flow/run_flow.py` takes it through the stock OpenROAD flow on sky130hd (see `doc/trim_register.rst`).
