@@ -9,7 +9,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 FILTER_BENCHES := core startup ac noise thd step func trim ota
 PYTHON ?= python3
 
-.PHONY: all netlist typ corners mc sigma drift steps crossings pex ota pytest signoff pending test clean
+.PHONY: all netlist typ corners mc sigma drift steps range crossings pex ota pytest signoff pending test clean
 all: netlist
 
 netlist: $(NETLISTS)
@@ -113,6 +113,12 @@ steps: netlist
 	$(SIM) --out $(OUT)/steps signoff/lpf.toml steps --corner $(CORNERS) --at temp=27 --at vdd=1.8 \
 	  --at code=0,1,2,3,4,5,6,7,8,9,10,11,12,13,14,15
 	@$(SUMMARY) $(OUT)/steps --figure steps.cutoff_mhz
+
+# Cutoff at every trim code at both passive extremes, at 27 and 125 C
+range: netlist layout
+	$(SIM) --out $(OUT)/range signoff/lpf.toml steps --corner ss_cold,ff_hot --at temp=27,125 --at vdd=1.8 \
+	  --at code=0,1,2,3,4,5,6,7,8,9,10,11,12,13,14,15
+	@$(SUMMARY) $(OUT)/range --figure steps.cutoff_mhz
 
 # Run each block's shortest bench at the crossings, outside CI
 crossings: netlist

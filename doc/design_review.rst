@@ -60,11 +60,12 @@ as named.
        switch stays under 2% of R_lsb.
      - The ``trim`` bench prints its code at every corner and temperature
        (exists). It first found code 8 at 0.93 MHz and ss_cold out of range
-       at code 15, so R was resized (see the note Trim range off centre). The
-       sign-off run now picks codes 9, 14 and 1 at tt, ss_cold and ff_hot,
-       with code 8 at 0.985 MHz at tt. The 16-code sweep at both passive
-       extremes in ``make crossings`` does not exist yet and is on the pending
-       list.
+       at code 15, so R was resized (see the note Trim range). The sign-off run of
+       2026-12-25 picks codes 8 to 10, 13 to 14 and 2 to 4 at tt, ss_cold and
+       ff_hot over the samples, with code 8 at 0.942 MHz at tt. The 16-code
+       sweep at both passive extremes at 27 and 125 C (``make range``,
+       2026-12-25) keeps the 1.014 MHz aim inside the range everywhere, with
+       only code 15 above it at ss_cold and 125 C.
    * - DR-4
      - With every node at 0 V a dead reference settles to its own zero final
        value, so a bench that judges settling against the run's own end reads
@@ -86,8 +87,9 @@ as named.
      - ``tests/faults/ota_pair_slip.patch`` doubles the pair's width. On a
        patched copy the swing bench reads 90.2 to 172.5 mV, and five of the
        nine points miss 120 mV: every corner at -40 C, and tt and ff_hot at
-       27 C (see the note Input bound). The [[fault]] entry runs it in the
-       sign-off run.
+       27 C (see the note Input bound). The [[fault]] entry in the sign-off
+       run of 2026-12-25 caught it with the same figures, 90.2 mV at tt and
+       -40 C worst.
    * - DR-6
      - The published 3 MHz case is worked over 0 to 3 MHz. Over the product's
        0 to 10 MHz band the same code gives a 4% higher transadmittance peak.

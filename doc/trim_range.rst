@@ -81,6 +81,41 @@ samples need, and it doubles the switches. The linear ladder was kept, and
 the temperature line pays for the wider half step at the high codes (see the
 note on the cutoff drift).
 
+Range at the passive extremes
+-----------------------------
+
+``make range`` repeats the 16-code sweep at ss_cold (high res and cap) and
+ff_hot (low res and cap), each at 27 and 125 C and at 1.8 V. The table comes
+from its run on 2026-12-25, schematic OTAs and extracted core.
+
+====  ===============  ================  ===============  ================
+Code  ss_cold, 27 C    ss_cold, 125 C    ff_hot, 27 C     ff_hot, 125 C
+      (MHz)            (MHz)             (MHz)            (MHz)
+====  ===============  ================  ===============  ================
+0     0.500            0.506             0.893            0.910
+1     0.520            0.525             0.927            0.943
+2     0.541            0.545             0.964            0.979
+3     0.564            0.567             1.005            1.018
+4     0.588            0.592             1.049            1.061
+5     0.616            0.618             1.097            1.107
+6     0.646            0.646             1.151            1.158
+7     0.679            0.678             1.210            1.214
+8     0.716            0.714             1.277            1.277
+9     0.758            0.753             1.350            1.346
+10    0.804            0.798             1.433            1.423
+11    0.857            0.847             1.527            1.505
+12    0.918            0.901             1.635            1.587
+13    0.988            0.955             1.756            1.655
+14    1.067            1.001             1.891            1.706
+15    1.150            1.038             2.020            1.743
+====  ===============  ================  ===============  ================
+
+The 1.014 MHz aim lies inside the range at both extremes and both
+temperatures. At ss_cold and 125 C only code 15 lies above it, and the top
+steps shrink to 4.6% and 3.7%, because the OTA runs short of headroom at
+the high codes when hot (see the note on the cutoff drift). The search runs
+at 27 C, where ss_cold parts take codes 13 and 14 and keep one code in hand.
+
 Switches
 --------
 

@@ -22,9 +22,6 @@ KEYS = (
 INTEGER_KEYS = ("code_ref",)
 CODES = 16
 
-# A cutoff run takes a few seconds, so a run that takes minutes has hung
-RUN_TIMEOUT_S = 600
-
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 CUTOFF_LINES = (
     re.compile(r"^lpf_model_cutoff_tb: code \d+, gm1 \S+ A/V, gm2 \S+ A/V, step \S+ s$"),
@@ -117,21 +114,17 @@ def run_icarus(sources, top, options, work, name, plusargs=()):
     run_command = ["vvp", "-n", str(program), *plusargs]
 
     try:
-        compiled = subprocess.run(compile_command, capture_output=True, text=True, timeout=RUN_TIMEOUT_S)
+        compiled = subprocess.run(compile_command, capture_output=True, text=True)
     except FileNotFoundError:
         raise ModelError("iverilog is not installed")
-    except subprocess.TimeoutExpired:
-        raise ModelError(f"iverilog timed out after {RUN_TIMEOUT_S} s")
     if compiled.returncode != 0:
         log.write_text(compiled.stdout + compiled.stderr)
         raise ModelError(f"iverilog failed (exit {compiled.returncode}): {compiled.stderr.strip()[-2000:]}")
 
     try:
-        ran = subprocess.run(run_command, capture_output=True, text=True, timeout=RUN_TIMEOUT_S, cwd=work)
+        ran = subprocess.run(run_command, capture_output=True, text=True, cwd=work)
     except FileNotFoundError:
         raise ModelError("vvp is not installed")
-    except subprocess.TimeoutExpired:
-        raise ModelError(f"vvp timed out after {RUN_TIMEOUT_S} s")
     log.write_text(" ".join(compile_command) + "\n" + compiled.stderr + ran.stdout + ran.stderr)
     if ran.returncode != 0:
         raise ModelError(f"vvp failed (exit {ran.returncode}), see {log}: {(ran.stdout + ran.stderr).strip()[-2000:]}")

@@ -27,13 +27,13 @@ ashtrack_lpf is a 1 MHz second-order Butterworth gm-C low-pass filter on SKY130,
 
 ## Results
 
-The figures below come from one whole sign-off run, `signoff run signoff/lpf.toml` on 2026-12-25, at the three corners (tt at 27 C and 1.8 V, ss_cold at -40 C and 1.62 V, ff_hot at 125 C and 1.98 V). Every filter bench simulates the drawn bias core as extracted by that run (capacitance only) around the schematic netlists of the OTAs and the capacitors, so each figure comes from the extracted core with schematic OTAs. Each is the worst over the corners, temperatures and mismatch samples that its row covers. The cutoff rows carry ten fixed mismatch samples at every corner and at -40, 27 and 125 C, and every sample is trimmed by its own 27 C code search. The ac, thd, noise and step benches run at the code that the search picks for the corner.
+The figures below come from one whole sign-off run, `signoff run signoff/lpf.toml` on 2026-12-25, at the three corners (tt at 27 C and 1.8 V, ss_cold at -40 C and 1.62 V, ff_hot at 125 C and 1.98 V). Every filter bench simulates the drawn bias core as extracted by that run (capacitance only) around the schematic netlists of the OTAs and the capacitors, so each figure comes from the extracted core with schematic OTAs. Each is the worst over the corners, temperatures and mismatch samples that its row covers. The cutoff rows carry ten fixed mismatch samples at every corner and at -40, 27 and 125 C, and every sample is trimmed by its own 27 C code search. The ac, thd, noise and step benches run at the code that the search picks for the corner. The input bound comes from the model, the input-limit calculation on OTA sweeps at each corner and temperature, and the model row compares the real-number model with the transistor filter at the same corner and code.
 
 The datasheet, `doc/datasheet.md`, is written from the same sign-off run by `make datasheet` and gives every row with its netlist, where its worst figure lies and the run that made it.
 
 <!-- results: written by make datasheet -->
 
-Figures from `signoff run signoff/lpf.toml --out build/signoff/h3_run` on 2026-12-25 09:24 UTC (SIGNOFF FAIL), at commit bc77fb4d23d664bb917273b59a9d26972897e7d7 with local changes.
+Figures from `signoff run signoff/lpf.toml` on 2026-12-25 09:43 UTC (SIGNOFF PASS), at commit ba322eb52aa04ce8037b8e4d31b078503512e3c7 with local changes.
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
@@ -89,6 +89,7 @@ The other targets run outside CI and print a summary when they end. `JOBS` sets 
 | `make mc` | the typical set over ten fixed mismatch seeds at every corner |
 | `make sigma` | the reference current and the untrimmed cutoff over 20 seeds at tt |
 | `make steps` | the cutoff at every trim code at 27 C and 1.8 V |
+| `make range` | the cutoff at every trim code at both passive extremes, at 27 and 125 C |
 | `make drift` | the terms of the cutoff's temperature drift at the trimmed code |
 | `make crossings` | each block's shortest bench at the crossings of process, supply, temperature and passives |
 | `make ota` | the OTA operating point at tt and ss_cold |

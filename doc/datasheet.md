@@ -1,4 +1,4 @@
-<!-- Written by make datasheet (tools/datasheet.py) from the sign-off run in build/signoff/h3_run. Edit the generator, not this file. -->
+<!-- Written by make datasheet (tools/datasheet.py) from the sign-off run in build/signoff/lpf. Edit the generator, not this file. -->
 
 # ashtrack_lpf datasheet
 
@@ -43,29 +43,29 @@ The 27 C search of the run chose these codes over its parts.
 
 ## Results
 
-Every figure below comes from the sign-off run in `build/signoff/h3_run`, made by `signoff run signoff/lpf.toml --out build/signoff/h3_run` and written on 2026-12-25 09:24 UTC, whose verdict is SIGNOFF FAIL. The work tree was at commit bc77fb4d23d664bb917273b59a9d26972897e7d7 with local changes when this datasheet was written. The 8 inputs that the run records equal those of the work tree. The run simulates lpf_bias_core from its layout as extracted by Magic (capacitance only) and lpf_ota from its schematic netlist. The Netlist column gives what the run's values.csv says of each figure. The run's values.csv marks as configured the figures of a command that simulates no corner, such as the trim register's bench and flow.
+Every figure below comes from the sign-off run in `build/signoff/lpf`, made by `signoff run signoff/lpf.toml` and written on 2026-12-25 09:43 UTC, whose verdict is SIGNOFF PASS. The work tree was at commit ba322eb52aa04ce8037b8e4d31b078503512e3c7 with local changes when this datasheet was written. The 9 inputs that the run records equal those of the work tree. The run simulates lpf_bias_core from its layout as extracted by Magic (capacitance only) and lpf_ota from its schematic netlist. The Netlist column gives what each figure comes from. The run's values.csv calls a figure schematic when any cell of its bench is schematic, so a transistor figure there is one of the schematic OTAs with the extracted core.
 
 | Row | Limit | Worst | Where | Figures | Netlist | Status |
 |---|---|---|---|---|---|---|
-| Cutoff after the 27 C trim (`cutoff`) | 0.9 to 1.1 MHz | 0.931 MHz | ss_cold, 125 C, sample 5 | 90 | schematic | met |
-| Cutoff within 5% (`cutoff_5pct`) | 0.95 to 1.05 MHz | 0.931 MHz | ss_cold, 125 C, sample 5 | 90 | schematic | missed, stretch |
-| Untrimmed cutoff at code 8 (`cutoff_untrimmed`) | none, reported | 0.6468 to 1.366 MHz | ss_cold, -40 C, sample 6 to ff_hot, -40 C, sample 10 | 90 | schematic | measured, stretch |
-| Passband peaking (`peaking`) | at most 1 dB | 0.003261 dB | ff_hot, 125 C | 3 | schematic | met |
-| THD, 100 mV peak at 200 kHz (`thd`) | at most -35 dBc | -50.02 dBc | ss_cold, -40 C | 3 | schematic | met |
-| THD, 100 mV peak at 200 kHz (`thd_40`) | at most -40 dBc | -50.02 dBc | ss_cold, -40 C | 3 | schematic | met, stretch |
-| Output noise, 1 kHz to 1 MHz (`noise`) | at most 200 uVrms | 175.2 uVrms | ff_hot, 125 C | 3 | schematic | met |
-| Bias settling after start-up (`settle`) | at most 5% | 0.002703% | ss_cold, -40 C | 4 | schematic | met |
-| Supply current (`idd`) | at most 80 uA | 43.75 uA | tt, 27 C | 1 | schematic | met |
-| Input bound (`input_bound`) | at least 120 mV | 124.6 mV | ff_hot, -40 C | 9 | schematic | met |
-| Rejection at 4 MHz, tt with mismatch (`function_tt`) | at least 20 dB | 24.65 dB | tt, 27 C, sample 10 | 10 | schematic | met |
-| Rejection at 4 MHz, every corner (`function`) | at least 15 dB | 20.11 dB | ff_hot, 125 C | 3 | schematic | met |
-| Overshoot for a 20 mV step (`stability`) | at most 15% | 4.716% | ff_hot, 125 C | 3 | schematic | met |
-| Model against transistors (`model_agreement`) | at most 3% | 0.1901% | ff_hot, 125 C | 3 | schematic | met |
-| Trim register bench (`logic_bench`) | at most 0 | 0 | no corner | 1 | configured | met |
-| Trim register reset (`logic_reset`) | at most 0 | 0 | no corner | 1 | configured | met |
-| Trim register routing (`route`) | at most 0 | 0 | no corner | 1 | configured | met |
-| Trim register setup slack (`setup_slack`) | at least 0 ns | 12.64 ns | no corner | 1 | configured | met |
-| Trim register hold slack (`hold_slack`) | at least 0 ns | 0.1725 ns | no corner | 1 | configured | met |
+| Cutoff after the 27 C trim (`cutoff`) | 0.9 to 1.1 MHz | 0.931 MHz | ss_cold, 125 C, sample 5 | 90 | schematic OTAs with the extracted core | met |
+| Cutoff within 5% (`cutoff_5pct`) | 0.95 to 1.05 MHz | 0.931 MHz | ss_cold, 125 C, sample 5 | 90 | schematic OTAs with the extracted core | missed, stretch |
+| Untrimmed cutoff at code 8 (`cutoff_untrimmed`) | none, reported | 0.6468 to 1.366 MHz | ss_cold, -40 C, sample 6 to ff_hot, -40 C, sample 10 | 90 | schematic OTAs with the extracted core | measured, stretch |
+| Passband peaking (`peaking`) | at most 1 dB | 0.003261 dB | ff_hot, 125 C | 3 | schematic OTAs with the extracted core | met |
+| THD, 100 mV peak at 200 kHz (`thd`) | at most -35 dBc | -50.02 dBc | ss_cold, -40 C | 3 | schematic OTAs with the extracted core | met |
+| THD, 100 mV peak at 200 kHz (`thd_40`) | at most -40 dBc | -50.02 dBc | ss_cold, -40 C | 3 | schematic OTAs with the extracted core | met, stretch |
+| Output noise, 1 kHz to 1 MHz (`noise`) | at most 200 uVrms | 175.2 uVrms | ff_hot, 125 C | 3 | schematic OTAs with the extracted core | met |
+| Bias settling after start-up (`settle`) | at most 5% | 0.002703% | ss_cold, -40 C | 4 | schematic OTAs with the extracted core | met |
+| Supply current (`idd`) | at most 80 uA | 43.75 uA | tt, 27 C | 1 | schematic OTAs with the extracted core | met |
+| Input bound (`input_bound`) | at least 120 mV | 124.6 mV | ff_hot, -40 C | 9 | model (input-limit calculation) on OTA sweeps of schematic OTAs with the extracted core | met |
+| Rejection at 4 MHz, tt with mismatch (`function_tt`) | at least 20 dB | 24.65 dB | tt, 27 C, sample 10 | 10 | schematic OTAs with the extracted core | met |
+| Rejection at 4 MHz, every corner (`function`) | at least 15 dB | 20.11 dB | ff_hot, 125 C | 3 | schematic OTAs with the extracted core | met |
+| Overshoot for a 20 mV step (`stability`) | at most 15% | 4.716% | ff_hot, 125 C | 3 | schematic OTAs with the extracted core | met |
+| Model against transistors (`model_agreement`) | at most 3% | 0.1901% | ff_hot, 125 C | 3 | real-number model in Icarus against schematic OTAs with the extracted core | met |
+| Trim register bench (`logic_bench`) | at most 0 | 0 | no corner | 1 | RTL and real-number model in Icarus | met |
+| Trim register reset (`logic_reset`) | at most 0 | 0 | no corner | 1 | RTL and real-number model in Icarus | met |
+| Trim register routing (`route`) | at most 0 | 0 | no corner | 1 | routed trim register, sky130hd cells | met |
+| Trim register setup slack (`setup_slack`) | at least 0 ns | 12.64 ns | no corner | 1 | routed trim register, sky130hd cells | met |
+| Trim register hold slack (`hold_slack`) | at least 0 ns | 0.1725 ns | no corner | 1 | routed trim register, sky130hd cells | met |
 
 A stretch row gates nothing. A pending row is listed in `signoff/pending` below.
 
@@ -131,7 +131,6 @@ These items of `signoff/pending` are open. No release is cut while a binding row
 
 | Item | Reason |
 |---|---|
-| `datasheet` | the datasheet and its plots (make datasheet) are not built yet |
 | `ota_tail_headroom` | the OTA tail keeps 48 mV (7 mV above Vdsat) at a 0.78 V input at ss_cold and its trimmed code 13, short of the 0.1 V budget, and at ss_cold and 125 C it is 7 to 39 mV below Vdsat; the pair needs 0.73 V of Vgs and a wider or longer pair costs the input bound at ff_hot and -40 C or the 50 MHz pole (schematic OTA, make ota and make crossings, OTA operating point note); three attempts recorded there |
 | `supply_sensitivity` | cutoff over 1.62 to 1.98 V at a fixed code is -0.81/+0.64% at tt, -0.93/+0.74% at ss_cold and -0.82/+0.59% at ff_hot against 0.5% each way (ac bench with --at vdd, schematic OTAs, extracted core); the core gives 0.3% or less and the OTAs the rest; three attempts in the notes on the reference supply, the OTA supply and the pair cascode |
 | `temperature_drift` | after the 27 C trim the cutoff moves -6.9% to -3.3% at ss_cold and up to +2.7% at ff_hot at 125 C over the mismatch samples, against +2% and -4% (make mc, schematic OTAs, extracted core); the OTA runs out of headroom at 125 C, 1.62 V and the high trimmed code; three attempts in the note on the cutoff drift |
