@@ -33,7 +33,7 @@ The datasheet, `doc/datasheet.md`, is written from the same sign-off run by `mak
 
 <!-- results: written by make datasheet -->
 
-Figures from `signoff run signoff/lpf.toml` on 2026-12-25 09:43 UTC (SIGNOFF PASS), at commit ba322eb52aa04ce8037b8e4d31b078503512e3c7 with local changes.
+Figures from `signoff run signoff/lpf.toml` on 2026-12-25 09:43 UTC (SIGNOFF PASS), at commit e196a875631e216368f9ff3fd664c81ab9797e8b.
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|

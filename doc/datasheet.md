@@ -43,7 +43,7 @@ The 27 C search of the run chose these codes over its parts.
 
 ## Results
 
-Every figure below comes from the sign-off run in `build/signoff/lpf`, made by `signoff run signoff/lpf.toml` and written on 2026-12-25 09:43 UTC, whose verdict is SIGNOFF PASS. The work tree was at commit ba322eb52aa04ce8037b8e4d31b078503512e3c7 with local changes when this datasheet was written. The 9 inputs that the run records equal those of the work tree. The run simulates lpf_bias_core from its layout as extracted by Magic (capacitance only) and lpf_ota from its schematic netlist. The Netlist column gives what each figure comes from. The run's values.csv calls a figure schematic when any cell of its bench is schematic, so a transistor figure there is one of the schematic OTAs with the extracted core.
+Every figure below comes from the sign-off run in `build/signoff/lpf`, made by `signoff run signoff/lpf.toml` and written on 2026-12-25 09:43 UTC, whose verdict is SIGNOFF PASS. The work tree was at commit e196a875631e216368f9ff3fd664c81ab9797e8b when this datasheet was written. The 9 inputs that the run records equal those of the work tree. The run simulates lpf_bias_core from its layout as extracted by Magic (capacitance only) and lpf_ota from its schematic netlist. The Netlist column gives what each figure comes from. The run's values.csv calls a figure schematic when any cell of its bench is schematic, so a transistor figure there is one of the schematic OTAs with the extracted core.
 
 | Row | Limit | Worst | Where | Figures | Netlist | Status |
 |---|---|---|---|---|---|---|
@@ -141,3 +141,5 @@ These items of `signoff/pending` are open. No release is cut while a binding row
 | `noise_tt_budget` | output noise 162 uVrms at tt against the 150 uVrms budget (ashtrack_lpf architecture, Budgets; the specification limit of 200 uVrms is met, 175 uVrms worst at ff_hot); the OTA NMOS cascodes and the shorter output mirror added 17 uVrms (OTA operating point note) |
 | `area_budget` | the drawn bias core alone is 92.4 um by 112.0 um (10,347 um2), against 2,000 um2 for the OTAs and the core (ashtrack_lpf architecture, Budgets), because the matched PMOS mirrors take about 1,000 um2 of gate (layout note) |
 | `cutoff_5pct_stretch` | tool: signoff takes no pending row under a stretch row, so the missed stretch row cutoff_5pct is listed here; best figure 0.931 MHz at ss_cold, 125 C, sample 5 (0.95 to 1.05), 6 of 90 samples outside, schematic OTAs with the extracted core; attempts in the notes on the trim range and the cutoff drift |
+| `values_netlist_label` | tool: spec/values.csv and the row lines of signoff run call a figure "schematic" whenever any cell of its bench is schematic, so every filter figure reads schematic although the bias core is simulated from its extraction; the datasheet names the netlists from the run's netlists folder instead (tools/datasheet.py) |
+| `run_record` | tool: a sign-off run folder records neither its command line nor its date, so the datasheet builds the command from report.json and the folder and takes the date from the time of spec/values.csv |
