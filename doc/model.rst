@@ -72,8 +72,10 @@ no go and no parasitics.
 Parameters
 ----------
 
-Every parameter is a module parameter. The defaults are the design values,
-and ``tests/cases/model_design.json`` holds the same values.
+Every parameter is a module parameter, declared once in
+``model/lpf_model_parameters.svh`` for the model and the benches that pass
+it on. The defaults are the design values, and
+``tests/cases/model_design.json`` holds the same values.
 
 ==========  =====  ====================================================  ============
 Parameter   Unit   Meaning                                               Design value

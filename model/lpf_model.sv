@@ -2,26 +2,11 @@
 
 `timescale 1ns/1fs
 
+`include "lpf_model_parameters.svh"
+
+// Parameters and their design values are listed in lpf_model_parameters.svh
 module lpf_model #(
-    parameter int  code_ref = 8,
-    parameter real exponent = 0.9,
-    parameter real r_fixed  = 10.0,
-    parameter real r_lsb    = 1.0,
-    parameter real vcm      = 0.9,
-    parameter real c1       = 8.0e-12,
-    parameter real c2       = 4.0e-12,
-    parameter real cp1      = 1.5e-13,
-    parameter real cp2      = 2.5e-13,
-    parameter real gm1      = 3.55e-5,
-    parameter real lag1_deg = 1.1,
-    parameter real go1      = 3.0e-7,
-    parameter real is1      = 8.8e-6,
-    parameter real vs1      = 0.45,
-    parameter real gm2      = 3.55e-5,
-    parameter real lag2_deg = 1.1,
-    parameter real go2      = 3.0e-7,
-    parameter real is2      = 8.8e-6,
-    parameter real vs2      = 0.45
+    `LPF_MODEL_PARAMETERS
 ) (
     input  logic [3:0] trim,
     input  real        vin,

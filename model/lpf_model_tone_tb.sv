@@ -2,31 +2,15 @@
 
 `timescale 1ns/1fs
 
+`include "lpf_model_parameters.svh"
+
 module lpf_model_tone_tb #(
     parameter int  code         = 8,
     parameter real amplitude    = 0.1,
     parameter real frequency_hz = 200.0e3,
     parameter real settle_s     = 20.0e-6,
     parameter int  cycles       = 20,
-    parameter int  code_ref     = 8,
-    parameter real exponent     = 0.9,
-    parameter real r_fixed      = 10.0,
-    parameter real r_lsb        = 1.0,
-    parameter real vcm          = 0.9,
-    parameter real c1           = 8.0e-12,
-    parameter real c2           = 4.0e-12,
-    parameter real cp1          = 1.5e-13,
-    parameter real cp2          = 2.5e-13,
-    parameter real gm1          = 3.55e-5,
-    parameter real lag1_deg     = 1.1,
-    parameter real go1          = 3.0e-7,
-    parameter real is1          = 8.8e-6,
-    parameter real vs1          = 0.45,
-    parameter real gm2          = 3.55e-5,
-    parameter real lag2_deg     = 1.1,
-    parameter real go2          = 3.0e-7,
-    parameter real is2          = 8.8e-6,
-    parameter real vs2          = 0.45
+    `LPF_MODEL_PARAMETERS
 );
 
     localparam real PI = 3.14159265358979323846;
@@ -34,12 +18,7 @@ module lpf_model_tone_tb #(
     logic [3:0] trim;
     real vin, n1, vout;
 
-    lpf_model #(
-        .code_ref(code_ref), .exponent(exponent), .r_fixed(r_fixed), .r_lsb(r_lsb), .vcm(vcm),
-        .c1(c1), .c2(c2), .cp1(cp1), .cp2(cp2),
-        .gm1(gm1), .lag1_deg(lag1_deg), .go1(go1), .is1(is1), .vs1(vs1),
-        .gm2(gm2), .lag2_deg(lag2_deg), .go2(go2), .is2(is2), .vs2(vs2)
-    ) model (.trim(trim), .vin(vin), .n1(n1), .vout(vout));
+    lpf_model #(`LPF_MODEL_OVERRIDES) model (.trim(trim), .vin(vin), .n1(n1), .vout(vout));
 
     function automatic real magnitude(input real value);
         return value < 0.0 ? -value : value;

@@ -110,7 +110,8 @@ def run_icarus(sources, top, options, work, name, plusargs=()):
     work.mkdir(parents=True, exist_ok=True)
     program = work / f"{name}.vvp"
     log = work / f"{name}.log"
-    compile_command = ["iverilog", "-g2012", "-s", top, "-o", str(program), *options, *map(str, sources)]
+    compile_command = ["iverilog", "-g2012", "-I", str(MODEL.parent), "-s", top, "-o", str(program), *options,
+                       *map(str, sources)]
     run_command = ["vvp", "-n", str(program), *plusargs]
 
     try:
