@@ -63,7 +63,7 @@ The drawn core is signed off on its own by `signoff run signoff/lpf_bias_core.to
 
 The search picks codes 8 to 10 at tt, 13 to 14 at ss_cold and 2 to 4 at ff_hot over the samples, so no sample stops at either end of the range. Design figures that are not rows of the specification, and the budget lines that are still missed (supply and temperature drift of the cutoff, the mismatch sigmas, the OTA tail headroom), are recorded in the notes under `doc/` and listed in `signoff/pending`. The records of `make corners`, `make mc`, `make sigma`, `make steps`, `make drift` and `make crossings` are in the notes on corners and mismatch, the trim range, the cutoff drift and the crossings.
 
-The whole sign-off of both configurations (`make signoff`) took 8 min 34 s of wall time on this machine's 8 cores (`nproc`), at about 455% CPU, on 2026-12-25. The whole of `.ci/run` on a clean clone with an empty HOME, with both sign-off runs, the four planted faults and the tests, took 8 min 51 s on the same day. Both sign-off runs give SIGNOFF PASS. The items that stay on `signoff/pending` are budget lines of the design and limits of the sign-off command, none of them a row of the specification.
+The whole sign-off of both configurations (`make signoff`) took 8 min 34 s of wall time on this machine's 8 cores (`nproc`), at about 455% CPU, on 2026-12-25. The whole of `.ci/run` on a clean clone with an empty HOME, with both sign-off runs, the four planted faults and the tests, took 9 min 15 s on the same day. Both sign-off runs give SIGNOFF PASS. The items that stay on `signoff/pending` are budget lines of the design and limits of the sign-off command, none of them a row of the specification.
 
 ## Setting up and running
 
