@@ -17,7 +17,7 @@ vtrim3 trim3 0 {b3*vdd}
 xcore vdd 0 trim0 trim1 trim2 trim3 ib1 ib2 lpf_bias_core
 
 * OTA under test: differential AC drive about the input common mode, output
-* held at mid-supply through an ammeter
+* held at the same level through an ammeter, as the filter holds it at DC
 vcm cm 0 0.9
 vinp inp cm dc 0 ac 0.5
 vinn cm inn dc 0 ac 0.5
@@ -29,6 +29,10 @@ xnext vdd 0 ib2 n1 next next lpf_ota
 vn1 n1 0 0.9
 cnext next 0 4p
 
+* Thermal voltage at the simulated temperature, for the weak-inversion margin
+bthermal thermal 0 v = 8.617333e-5*(temper+273.15)
+rthermal thermal 0 1meg
+
 .control
 save all
 let cms = vector(3)
@@ -39,8 +43,9 @@ let index = 0
 while index < 3
   let cm_now = cms[index]
   alter vcm dc = cm_now
+  alter vout dc = cm_now
   let cm_mv = cm_now*1000
-  echo "ota: input common mode $&cm_mv mV"
+  echo "ota: input and output at $&cm_mv mV"
   if index = 0
     set tag = cm078
   end
@@ -51,12 +56,13 @@ while index < 3
     set tag = cm102
   end
 
-  * Bias point and saturation margin of every device
+  * Bias point, saturation margin of every device and mirror ratios
   op
   let idd_ota = i(vota)*1e6
   let gm1 = @m.xota.xm1.msky130_fd_pr__nfet_01v8_lvt[gm]
   let id1 = @m.xota.xm1.msky130_fd_pr__nfet_01v8_lvt[id]
   let gmid1 = gm1/id1
+  let ut = v(thermal)
   foreach device xm1 xm2 xmbc xmct xmn1c xmn2c
     let sat_{$device} = abs(@m.xota.{$device}.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xota.{$device}.msky130_fd_pr__nfet_01v8_lvt[vdsat])
   end
@@ -66,6 +72,21 @@ while index < 3
   foreach device xmpb xmp1 xmp2 xmp3a xmp3b xmp4a xmp4b xmp3c xmp3d xmp4c xmp4d
     let sat_{$device} = abs(@m.xota.{$device}.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xota.{$device}.msky130_fd_pr__pfet_01v8_lvt[vdsat])
   end
+
+  * Devices meant for weak inversion also need 4 UT of Vds
+  foreach device xmt
+    let weak = abs(@m.xota.{$device}.msky130_fd_pr__nfet_01v8[vds]) - 4*ut
+    if weak < sat_{$device}
+      let sat_{$device} = weak
+    end
+  end
+
+  * Ratio of each B = 2 mirror against its diode, divided by B
+  let mirror_p = (@m.xota.xmp3a.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xota.xmp3b.msky130_fd_pr__pfet_01v8_lvt[id])/(2*@m.xota.xmp1.msky130_fd_pr__pfet_01v8_lvt[id])
+  let mirror_n = (@m.xota.xmp4a.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xota.xmp4b.msky130_fd_pr__pfet_01v8_lvt[id])/(2*@m.xota.xmp2.msky130_fd_pr__pfet_01v8_lvt[id])
+  echo "mirror_p_$tag = $&mirror_p"
+  echo "mirror_n_$tag = $&mirror_n"
+
   let tail_v = v(xota.tail)
   echo "gmid_pair_$tag = $&gmid1"
   echo "idd_ua_$tag = $&idd_ota"
