@@ -1,12 +1,25 @@
 ashtrack_lpf bias start-up
 .include spice/lpf_top.spice
 
-* Supply: ramp=1 rises from 0 V over 10 us, ramp=0 stands at full supply
+* Trim code, set by tools/trimmed.py to the code of the 27 C search
+.param code=8
+.param b0={code-2*floor(code/2)} b1={floor(code/2)-2*floor(code/4)}
+.param b2={floor(code/4)-2*floor(code/8)} b3={floor(code/8)}
+
+* Supply: ramp=1 rises from 0 V over 10 us, ramp=0 stands at full supply.
+* The trim pins follow the supply, as the trim register's outputs do.
 .param ramp=1
 vsupply vdd 0 pwl(0 {vdd*(1-ramp)} 10u {vdd})
+etrim0 trim0 0 vdd 0 {b0}
+etrim1 trim1 0 vdd 0 {b1}
+etrim2 trim2 0 vdd 0 {b2}
+etrim3 trim3 0 vdd 0 {b3}
+
+* Keep xdut the first instance with kit devices, as in every trimmed deck, so
+* that a mismatch sample draws the same values here and in the search.
 vsig src 0 dc 0.9
 rsrc src vin 1k
-xdut vin vout vdd 0 0 0 0 vdd lpf_top
+xdut vin vout vdd 0 trim0 trim1 trim2 trim3 lpf_top
 xload vout 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 
 * Initial bias nodes: the zero-current state for the released run, or a state

@@ -32,7 +32,7 @@ def write_png(path, comment=None):
 
 @pytest.fixture
 def case(tmp_path):
-    """Copy the case run, README and pending list, and write plots that name the run."""
+    """Copy the case run, README and pending list, write plots that name the run, and make a clean git tree."""
     run = tmp_path / "whole"
     shutil.copytree(CASES / "whole", run)
     shutil.copy(CASES / "README.md", tmp_path / "README.md")
@@ -42,6 +42,14 @@ def case(tmp_path):
     for name, _ in datasheet.FIGURES:
         write_png(figures / name, datasheet.figure_note(run))
     write_png(figures / datasheet.LAYOUT_FIGURE[0])
+
+    # Commit one file in a tree of its own, so that the test does not depend on the project's tree
+    tree = tmp_path / "tree"
+    tree.mkdir()
+    (tree / "design.txt").write_text("design\n")
+    for command in (["init", "-q"], ["add", "design.txt"],
+                    ["-c", "user.name=ci", "-c", "user.email=ci@localhost", "commit", "-q", "-m", "design"]):
+        subprocess.run(["git"] + command, cwd=tree, check=True, capture_output=True)
     return tmp_path
 
 
@@ -49,7 +57,7 @@ def generate(case, run=None):
     command = [sys.executable, str(SCRIPT), "--run", str(run or case / "whole"),
                "--config", "tests/cases/datasheet/case.toml", "--pending", str(case / "pending"),
                "--output", str(case / "doc" / "datasheet.md"), "--readme", str(case / "README.md"),
-               "--figures", str(case / "figures")]
+               "--figures", str(case / "figures"), "--tree", str(case / "tree")]
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     print(result.stderr)
     return result
@@ -65,22 +73,31 @@ def row_line(text, name):
     return lines[0]
 
 
-# Figures and places
+# Rows as the command's table gives them
 
 def test_known_rows(case):
     result = generate(case)
     assert result.returncode == 0
     text = written(case)
     assert text.startswith("<!-- Written by make datasheet (tools/datasheet.py) from the sign-off run in ")
-    assert row_line(text, "cutoff").endswith(
-        "| 0.9 to 1.1 MHz | 0.931 MHz | ss_cold, 125 C, sample 2 | 8 | schematic OTAs with the extracted core | met |")
-    assert row_line(text, "thd").endswith("| at most -35 dBc | -50.02 dBc | ss_cold, -40 C | 2 | schematic OTAs with the extracted core | met |")
-    assert row_line(text, "function").endswith("| at least 15 dB | 25.53 dB | tt, 27 C | 2 | schematic OTAs with the extracted core | met |")
-    assert row_line(text, "cutoff_untrimmed").endswith(
-        "| none, reported | 0.647 to 0.88 MHz | ss_cold, -40 C, sample 2 to tt, -40 C, sample 1 | 8 "
-        "| schematic OTAs with the extracted core | measured, stretch |")
-    assert row_line(text, "input_bound").endswith("| at least 120 mV |  |  |  |  | pending |")
-    assert "between 0.647 MHz (ss_cold, -40 C, sample 2) and 0.88 MHz (tt, -40 C, sample 1)" in text
+    assert row_line(text, "cutoff") == (
+        "| cutoff after the trim (`cutoff`) | at least 0.9, at most 1.1 MHz | 0.931 MHz | ss_cold temp=125 sample 2 "
+        "| schematic OTAs with the extracted core | met on the schematic |")
+    assert row_line(text, "thd").endswith("| at most -35 dBc | -50.015 dBc | ss_cold | "
+                                          "schematic OTAs with the extracted core | met on the schematic |")
+    assert row_line(text, "input_bound").endswith("| at least 120 mV |  |  |  | not measured |")
+
+
+def test_row_with_no_limit_gives_its_span(case):
+    assert generate(case).returncode == 0
+    assert "| no limit MHz | 0.88 MHz | tt temp=-40 sample 1 |" in row_line(written(case), "cutoff_untrimmed")
+
+
+def test_table_is_taken_as_it_stands(case):
+    # A worst figure that values.csv does not hold is printed as the table gives it
+    edit(case / "whole" / "spec" / "table.md", "| -50.015 | dBc |", "| -51.015 | dBc |")
+    assert generate(case).returncode == 0
+    assert "| -51.015 dBc |" in row_line(written(case), "thd")
 
 
 def test_run_and_netlists_are_named(case):
@@ -90,8 +107,9 @@ def test_run_and_netlists_are_named(case):
     assert "whose verdict is SIGNOFF OPEN" in text
     assert "lpf_bias_core from its layout as extracted by Magic (capacitance only)" in text
     assert "lpf_ota from its schematic netlist" in text
-    commit = subprocess.run(["git", "rev-parse", "HEAD"], cwd=ROOT, capture_output=True, text=True).stdout.strip()
-    assert f"commit {commit}" in text
+    commit = subprocess.run(["git", "rev-parse", "HEAD"], cwd=case / "tree", capture_output=True,
+                            text=True).stdout.strip()
+    assert f"written at commit {commit} with no local changes" in text
 
 
 def test_trim_codes_by_corner(case):
@@ -108,47 +126,6 @@ def test_open_items(case):
     assert "| `datasheet` | an item of the project's own |" in text
 
 
-def test_changed_input_is_listed(case):
-    report = case / "whole" / "report.json"
-    content = json.loads(report.read_text())
-    content["inputs"] = {"tests/cases/datasheet/case.toml": "0" * 64}
-    report.write_text(json.dumps(content))
-    assert generate(case).returncode == 0
-    assert "these differ from the work tree: `tests/cases/datasheet/case.toml`" in written(case)
-
-
-# Worst figure
-
-@pytest.mark.parametrize("values, expected", [([1.0, 2.0], 1), ([2.0, 1.0], 0)])
-def test_worst_of_max_row(values, expected):
-    assert datasheet.worst_index(values, None, 5.0) == expected
-
-
-@pytest.mark.parametrize("values, expected", [([1.0, 2.0], 0), ([2.0, 1.0], 1)])
-def test_worst_of_min_row(values, expected):
-    assert datasheet.worst_index(values, 0.5, None) == expected
-
-
-@pytest.mark.parametrize("values, expected", [([0.95, 1.08], 1), ([1.08, 0.95], 0), ([0.91, 1.08], 0)])
-def test_worst_of_two_sided_row(values, expected):
-    assert datasheet.worst_index(values, 0.9, 1.1) == expected
-
-
-def test_row_with_no_limit_has_no_worst():
-    assert datasheet.worst_index([1.0, 2.0], None, None) is None
-
-
-def test_worst_in_both_orders_of_the_file(case):
-    values = case / "whole" / "spec" / "values.csv"
-    lines = values.read_text().splitlines()
-    values.write_text("\n".join([lines[0]] + lines[:0:-1]) + "\n")
-    assert generate(case).returncode == 0
-    text = written(case)
-    assert "| -50.02 dBc | ss_cold, -40 C |" in row_line(text, "thd")
-    assert "| 25.53 dB | tt, 27 C |" in row_line(text, "function")
-    assert "| 0.931 MHz | ss_cold, 125 C, sample 2 |" in row_line(text, "cutoff")
-
-
 # README
 
 def test_readme_between_markers(case):
@@ -159,8 +136,9 @@ def test_readme_between_markers(case):
     assert before == "# case\n\nText above the results.\n\n" + datasheet.POINTER + "\n\n"
     assert after == "\n\nText below the results.\n"
     assert "0.5 MHz" not in inside
-    assert "| Cutoff after the 27 C trim (`cutoff`) | 0.9 to 1.1 MHz | 0.931 MHz | ss_cold, 125 C, sample 2 | met |" \
-        in inside
+    assert "| Row | Limit | Worst | Where | Netlist | Status |" in inside
+    assert ("| cutoff after the trim (`cutoff`) | at least 0.9, at most 1.1 MHz | 0.931 MHz | ss_cold temp=125 sample 2 "
+            "| schematic OTAs with the extracted core | met on the schematic |") in inside
 
     # Run again: the pointer is not added twice
     assert generate(case).returncode == 0
@@ -181,6 +159,17 @@ def failure(case, run=None):
     assert result.returncode == 1
     assert not (case / "doc" / "datasheet.md").exists()
     return result.stderr
+
+
+def edit(path, old, new):
+    text = path.read_text()
+    assert old in text
+    path.write_text(text.replace(old, new, 1))
+
+
+def test_local_changes_fail(case):
+    (case / "tree" / "design.txt").write_text("changed\n")
+    assert "the work tree has local changes (design.txt)" in failure(case)
 
 
 def test_missing_run_folder(case):
@@ -204,25 +193,10 @@ def test_partial_run(case):
     assert "not a whole sign-off run" in failure(case)
 
 
-def edit(path, old, new):
-    text = path.read_text()
-    assert old in text
-    path.write_text(text.replace(old, new, 1))
-
-
-def test_garbled_value(case):
-    edit(case / "whole" / "spec" / "values.csv", "thd,tt,-55.247,", "thd,tt,-55.2x7,")
-    assert "is not a number" in failure(case)
-
-
-def test_garbled_place(case):
-    edit(case / "whole" / "spec" / "values.csv", "thd,tt,", "thd,tt at 27,")
-    assert "can't read the place" in failure(case)
-
-
-def test_garbled_status(case):
-    edit(case / "whole" / "spec" / "table.md", "| met on the schematic |\n| rejection", "| fine |\n| rejection")
-    assert "can't read the status" in failure(case)
+def test_report_of_another_configuration(case):
+    report = case / "whole" / "report.json"
+    report.write_text(report.read_text().replace('"name": "case"', '"name": "other"'))
+    assert "was written by configuration other, not case" in failure(case)
 
 
 def test_garbled_table_line(case):
@@ -230,29 +204,14 @@ def test_garbled_table_line(case):
     assert "expected 8 cells" in failure(case)
 
 
-def test_table_from_another_run(case):
-    edit(case / "whole" / "spec" / "table.md", "| -50.015 | dBc |", "| -51.015 | dBc |")
-    assert "values.csv gives worst -50.015, table.md -51.015" in failure(case)
+def test_garbled_table_header(case):
+    edit(case / "whole" / "spec" / "table.md", "| Row | Limit |", "| Name | Limit |")
+    assert "header is not" in failure(case)
 
 
-def test_row_with_no_figure(case):
-    values = case / "whole" / "spec" / "values.csv"
-    values.write_text("".join(line for line in values.read_text().splitlines(True) if not line.startswith("thd,")))
-    edit(case / "whole" / "spec" / "table.md", "| -50.015 | dBc | ss_cold | -55.247 | -50.015 | met on the schematic |",
-         "|  | dBc |  |  |  | not measured |")
-    assert "row thd has no figure and is not on the pending list" in failure(case)
-
-
-def test_row_missing_from_table(case):
-    table = case / "whole" / "spec" / "table.md"
-    table.write_text("".join(line for line in table.read_text().splitlines(True) if not line.startswith("| THD")))
-    assert "table.md has 4 rows and the limits 5" in failure(case)
-
-
-def test_measured_row_without_values(case):
-    values = case / "whole" / "spec" / "values.csv"
-    values.write_text("".join(line for line in values.read_text().splitlines(True) if not line.startswith("thd,")))
-    assert "row thd has no figure in values.csv" in failure(case)
+def test_row_of_another_configuration(case):
+    edit(case / "whole" / "spec" / "table.md", "| THD |", "| distortion |")
+    assert "table.md row 'distortion' is no row of" in failure(case)
 
 
 def test_garbled_pending_line(case):

@@ -3,10 +3,7 @@
 
 import argparse
 import datetime
-import fnmatch
-import hashlib
 import json
-import math
 import os
 import re
 import struct
@@ -14,7 +11,7 @@ import subprocess
 import sys
 import tomllib
 import zlib
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
 
 import summary
@@ -28,8 +25,6 @@ DEFAULT_PENDING = "signoff/pending"
 DEFAULT_OUTPUT = "doc/datasheet.md"
 DEFAULT_README = "README.md"
 DEFAULT_FIGURES = "doc/figures"
-TOP_NETLIST = "spice/lpf_top.spice"
-UNTRIMMED_ROW = "cutoff_untrimmed"
 TRIM_BENCH = "trim"
 
 START_MARKER = "<!-- results: written by make datasheet -->"
@@ -39,13 +34,11 @@ POINTER = ("The datasheet, `doc/datasheet.md`, is written from the same sign-off
 
 WHOLE_VERDICTS = ("PASS", "OPEN", "FAIL")
 TABLE_HEADER = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
-STATUS = re.compile(r"^(?P<state>met|missed|measured|not measured)(?: on the (?P<netlist>[a-z]+))?"
-                    r"(?P<stretch> \(stretch\))?$")
 WHERE = re.compile(r"^(?P<corner>[A-Za-z]\w*)(?P<settings>(?: [A-Za-z]\w*=[^\s=]+)*)(?: sample (?P<sample>\d+))?$")
 NETLIST_WORDS = {"schematic": "schematic", "layout": "extracted", "model": "model", "configured": "configured"}
 PARASITICS = {"c": "capacitance only", "rc": "resistance and capacitance"}
 
-# What a command bench's figure comes from, beside the netlists it simulates
+# What a command bench's figure comes from, beside the netlists that it simulates
 BENCH_SOURCES = {
     "swing": "model (input-limit calculation) on OTA sweeps of {cells}",
     "model": "real-number model in Icarus against {cells}",
@@ -53,38 +46,12 @@ BENCH_SOURCES = {
     "flow": "routed trim register, sky130hd cells",
 }
 
-# Relative error allowed between a figure in values.csv and the same figure
-# in table.md, which prints five significant digits
-TABLE_TOLERANCE = 1e-4
-
-TITLES = {
-    "cutoff": "Cutoff after the 27 C trim",
-    "cutoff_5pct": "Cutoff within 5%",
-    "cutoff_untrimmed": "Untrimmed cutoff at code 8",
-    "peaking": "Passband peaking",
-    "thd": "THD, 100 mV peak at 200 kHz",
-    "thd_40": "THD, 100 mV peak at 200 kHz",
-    "noise": "Output noise, 1 kHz to 1 MHz",
-    "settle": "Bias settling after start-up",
-    "idd": "Supply current",
-    "input_bound": "Input bound",
-    "function_tt": "Rejection at 4 MHz, tt with mismatch",
-    "function": "Rejection at 4 MHz, every corner",
-    "stability": "Overshoot for a 20 mV step",
-    "model_agreement": "Model against transistors",
-    "logic_bench": "Trim register bench",
-    "logic_reset": "Trim register reset",
-    "route": "Trim register routing",
-    "setup_slack": "Trim register setup slack",
-    "hold_slack": "Trim register hold slack",
-}
-
 PINS = [
-    (["vin"], "input", "signal from a source of about 1 kOhm, 0.9 V common mode"),
-    (["vout"], "output", "filtered signal to the ADC, which loads it with 1 pF"),
-    (["vdd"], "supply", "1.62 to 1.98 V"),
-    (["vss"], "supply", "ground"),
-    (["trim0", "trim1", "trim2", "trim3"], "input",
+    ("vin", "input", "signal from a source of about 1 kOhm, 0.9 V common mode"),
+    ("vout", "output", "filtered signal to the ADC, which loads it with 1 pF"),
+    ("vdd", "supply", "1.62 to 1.98 V"),
+    ("vss", "supply", "ground"),
+    ("trim0 to trim3", "input",
      "static trim code, trim0 the least significant bit, code 8 by default and code 15 for the highest cutoff"),
 ]
 
@@ -120,32 +87,20 @@ def figure_note(run):
     return f"Written by doc/figures/plot_figures.py (make figures) from {shown(run)}"
 
 
-def number_text(value):
-    return f"{value:.4g}"
+def table(header, lines):
+    text = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
+    text += ["| " + " | ".join(cells) + " |" for cells in lines]
+    return "\n".join(text)
 
 
-# Configuration and limits
-
-@dataclass
-class Row:
-    name: str
-    bench: str
-    about: str
-    unit: str
-    low: float | None
-    high: float | None
-    stretch: bool
-    corners: list
-    temps: list
-    samples: int
-
+# Configuration
 
 @dataclass
 class Config:
     path: Path
     name: str
     corners: dict
-    rows: list
+    benches: dict  # (row name, bench) by the row's name and by its about text
     parasitics: dict
     cornerless: dict
 
@@ -161,45 +116,22 @@ def load_toml(path):
 
 
 def read_config(path):
-    """Return the configuration's name, corners, rows and extracted cells, with its included limits."""
+    """Return the configuration's name, corners, the bench of each row and the extracted cells."""
     path = Path(path)
     top = load_toml(path)
     includes = top.get("include", [])
     parts = [top] + [load_toml(ROOT / name) for name in ([includes] if isinstance(includes, str) else includes)]
-
-    corners, rows = {}, []
-    for part in parts:
-        for corner in part.get("corner", []):
-            corners[corner["name"]] = corner
-        for spec in part.get("spec", []):
-            at = spec.get("at", {})
-            temps = at.get("temp", [])
-            rows.append(Row(
-                name=spec["name"],
-                bench=spec.get("figure", "").split(".", 1)[0],
-                about=spec.get("about", spec["name"]),
-                unit=spec.get("unit", ""),
-                low=spec.get("min"),
-                high=spec.get("max"),
-                stretch=bool(spec.get("stretch", False)),
-                corners=spec.get("corners", []),
-                temps=temps if isinstance(temps, list) else [temps],
-                samples=int(spec.get("samples", 0)),
-            ))
+    corners = {corner["name"]: corner for part in parts for corner in part.get("corner", [])}
+    benches = {}
+    for spec in (spec for part in parts for spec in part.get("spec", [])):
+        row = (spec["name"], spec.get("figure", "").split(".", 1)[0])
+        benches[spec["name"]] = benches[spec.get("about", spec["name"])] = row
     if not corners:
         raise DatasheetError(f"{shown(path)}: no [[corner]] in the configuration or its includes")
-    if not rows:
-        raise DatasheetError(f"{shown(path)}: no [[spec]] row in the configuration or its includes")
-    for row in rows:
-        row.corners = row.corners or list(corners)
-        unknown = [name for name in row.corners if name not in corners]
-        if unknown:
-            raise DatasheetError(f"row {row.name} names unknown corners {', '.join(unknown)}")
-
     parasitics = {cell["name"]: cell.get("parasitics", "c") for cell in top.get("cell", []) if cell.get("layout")}
     cornerless = {bench["name"]: bench["no_corners"] for bench in top.get("bench", []) if bench.get("no_corners")}
-    return Config(path=path, name=top.get("name", path.stem), corners=corners, rows=rows, parasitics=parasitics,
-                  cornerless=cornerless)
+    return Config(path=path, name=top.get("name", path.stem), corners=corners, benches=benches,
+                  parasitics=parasitics, cornerless=cornerless)
 
 
 def read_pending(path):
@@ -226,13 +158,7 @@ class Run:
     command: str
     date: str
     verdict: str
-    inputs: dict = field(default_factory=dict)
-    cells: dict = field(default_factory=dict)
-
-
-def file_date(path):
-    stamp = datetime.datetime.fromtimestamp(path.stat().st_mtime, datetime.timezone.utc)
-    return stamp.strftime("%Y-%m-%d %H:%M UTC")
+    cells: dict
 
 
 def read_netlists(run):
@@ -245,8 +171,7 @@ def read_netlists(run):
         if path.name.endswith(".schematic.spice"):
             cells[path.name.removesuffix(".schematic.spice")] = "schematic"
             continue
-        first = path.read_text(errors="replace").split("\n", 1)[0]
-        if "extracted" not in first:
+        if "extracted" not in path.read_text(errors="replace").split("\n", 1)[0]:
             raise DatasheetError(f"{shown(path)}: neither a schematic netlist nor marked as extracted")
         cells[path.stem] = "extracted"
     if not cells:
@@ -256,17 +181,20 @@ def read_netlists(run):
 
 def netlist_phrase(cells):
     """Return a short phrase for the netlists of a run, as the plots print it."""
-    if cells == {"lpf_bias_core": "extracted", "lpf_ota": "schematic"}:
+    drawn = [cell for cell, kind in cells.items() if kind == "extracted"]
+    drawn_text = " and ".join(f"extracted {cell}" for cell in drawn)
+    if sorted(cells) == ["lpf_bias_core", "lpf_ota"] and drawn == ["lpf_bias_core"]:
         return "schematic OTAs with the extracted core"
-    return ", ".join(f"{kind} {cell}" for cell, kind in cells.items())
+    return ", ".join([drawn_text] * bool(drawn) + [f"schematic {cell}" for cell, kind in cells.items()
+                                                   if kind == "schematic"])
 
 
 def describe_run(run, config, whole=True):
     """Return the command, date, verdict and netlists of a run folder.
 
-    signoff writes no record of the command line, so a whole run is named by
-    the configuration that its report gives and by its folder, and a signoff
-    sim run by its folder and the benches and corners that it holds.
+    signoff records neither the command line nor the date of a run, so a whole
+    run is named by the configuration in its report and by its folder, and the
+    date is the time of its values.csv.
     """
     run = Path(run)
     if not run.is_dir():
@@ -274,14 +202,16 @@ def describe_run(run, config, whole=True):
     values = run / "spec" / "values.csv"
     if not values.is_file():
         raise DatasheetError(f"{shown(values)}: no such file")
+    stamp = datetime.datetime.fromtimestamp(values.stat().st_mtime, datetime.timezone.utc)
+    date = stamp.strftime("%Y-%m-%d %H:%M UTC")
 
-    report_path = run / "report.json"
-    if report_path.is_file():
+    report = run / "report.json"
+    if report.is_file():
         try:
-            report = json.loads(report_path.read_text())
-            name, verdict, inputs = report["name"], report["verdict"], report.get("inputs", {})
+            content = json.loads(report.read_text())
+            name, verdict = content["name"], content["verdict"]
         except (json.JSONDecodeError, KeyError, TypeError) as error:
-            raise DatasheetError(f"{shown(report_path)}: not a signoff report ({error})")
+            raise DatasheetError(f"{shown(report)}: not a signoff report ({error})")
         if name != config.name:
             raise DatasheetError(f"{shown(run)} was written by configuration {name}, not {config.name}")
         if verdict not in WHOLE_VERDICTS:
@@ -289,11 +219,10 @@ def describe_run(run, config, whole=True):
         command = f"signoff run {shown(config.path)}"
         if shown(run) != f"build/signoff/{config.name}":
             command += f" --out {shown(run)}"
-        return Run(path=run, command=command, date=file_date(values), verdict=f"SIGNOFF {verdict}",
-                   inputs=inputs, cells=read_netlists(run))
-
+        return Run(path=run, command=command, date=date, verdict=f"SIGNOFF {verdict}", cells=read_netlists(run))
     if whole:
-        raise DatasheetError(f"{shown(report_path)}: no such file, so {shown(run)} is not a whole sign-off run")
+        raise DatasheetError(f"{shown(report)}: no such file, so {shown(run)} is not a whole sign-off run")
+
     spec = run / "spec"
     benches = sorted(path.name for path in spec.iterdir() if path.is_dir())
     try:
@@ -302,29 +231,21 @@ def describe_run(run, config, whole=True):
     except summary.SummaryError as error:
         raise DatasheetError(f"{shown(spec)}: {error}")
     command = f"signoff sim run in {shown(run)} ({', '.join(benches)} at {', '.join(corners)})"
-    return Run(path=run, command=command, date=file_date(values), verdict="", cells=read_netlists(run))
+    return Run(path=run, command=command, date=date, verdict="", cells=read_netlists(run))
 
 
-def changed_inputs(run):
-    """Return the inputs recorded by the run that differ from the work tree now."""
-    changed = []
-    for name, digest in sorted(run.inputs.items()):
-        path = ROOT / name
-        if not path.is_file() or hashlib.sha256(path.read_bytes()).hexdigest() != digest:
-            changed.append(name)
-    return changed
-
-
-def commit_of(root=ROOT):
-    """Return the work tree's commit, marked when it has local changes."""
+def tree_state(root=ROOT):
+    """Return the commit of the work tree, and raise if the tree has local changes."""
     try:
         head = subprocess.run(["git", "rev-parse", "HEAD"], cwd=root, capture_output=True, text=True, check=True)
-        status = subprocess.run(["git", "status", "--porcelain"], cwd=root, capture_output=True, text=True,
-                                check=True)
+        status = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=root,
+                                capture_output=True, text=True, check=True)
     except (OSError, subprocess.CalledProcessError) as error:
         raise DatasheetError(f"git could not name the commit of {root}: {error}")
-    commit = head.stdout.strip()
-    return f"{commit} with local changes" if status.stdout.strip() else commit
+    if status.stdout.strip():
+        changed = ", ".join(line[3:] for line in status.stdout.splitlines()[:5])
+        raise DatasheetError(f"the work tree has local changes ({changed}); commit them and run again")
+    return head.stdout.strip()
 
 
 def read_trim_codes(run):
@@ -348,9 +269,8 @@ def read_trim_codes(run):
     return {corner: sorted(values) for corner, values in codes.items()}
 
 
-# Sign-off tables
-
 def read_values(path):
+    """Return the figures of a values.csv, each with a place that the plots can read."""
     try:
         rows = summary.read_values(Path(path))
     except summary.SummaryError as error:
@@ -363,265 +283,81 @@ def read_values(path):
     return rows
 
 
-def table_number(text, path, row, column):
-    if text == "":
-        return None
-    try:
-        value = float(text)
-    except ValueError:
-        raise DatasheetError(f"{shown(path)}: row {row}: {column} {text!r} is not a number")
-    if not math.isfinite(value):
-        raise DatasheetError(f"{shown(path)}: row {row}: {column} is not finite")
-    return value
-
-
 def read_table(path):
-    """Return the rows of a spec/table.md as dictionaries."""
+    """Return the rows of the command's spec/table.md as dictionaries of its cells."""
     path = Path(path)
     if not path.is_file():
         raise DatasheetError(f"{shown(path)}: no such file")
     lines = [line for line in path.read_text().splitlines() if line.strip()]
-
-    def cells_of(number, line):
+    cells = []
+    for number, line in enumerate(lines, start=1):
         if not (line.startswith("|") and line.endswith("|")):
             raise DatasheetError(f"{shown(path)}:{number}: not a table line: {line!r}")
-        return [cell.strip() for cell in line[1:-1].split("|")]
-
-    if len(lines) < 2 or cells_of(1, lines[0]) != TABLE_HEADER:
-        raise DatasheetError(f"{shown(path)}: header is not | {' | '.join(TABLE_HEADER)} |")
-    if cells_of(2, lines[1]) != ["---"] * len(TABLE_HEADER):
-        raise DatasheetError(f"{shown(path)}:2: expected the separator line")
-
-    entries = []
-    for number, line in enumerate(lines[2:], start=3):
-        cells = cells_of(number, line)
-        if len(cells) != len(TABLE_HEADER):
-            raise DatasheetError(f"{shown(path)}:{number}: expected {len(TABLE_HEADER)} cells, read {len(cells)}")
-        entry = dict(zip(TABLE_HEADER, cells))
-        status = STATUS.match(entry["Status"])
-        if not status:
-            raise DatasheetError(f"{shown(path)}:{number}: can't read the status {entry['Status']!r}")
-        entry["state"] = status.group("state")
-        entry["stretch"] = bool(status.group("stretch"))
-        for column in ("Worst", "Least", "Greatest"):
-            entry[column] = table_number(entry[column], path, entry["Row"], column)
-        measured = entry["state"] != "not measured"
-        if measured != (entry["Least"] is not None and entry["Greatest"] is not None):
-            raise DatasheetError(f"{shown(path)}:{number}: status {entry['Status']!r} does not fit its figures")
-        entries.append(entry)
-    return entries
-
-
-# Rows
-
-@dataclass
-class Result:
-    row: Row
-    status: str
-    count: int = 0
-    worst: tuple | None = None
-    least: tuple | None = None
-    greatest: tuple | None = None
-    netlists: list = field(default_factory=list)
-    places: list = field(default_factory=list)
-
-
-def worst_index(values, low, high):
-    """Return the index of the value nearest to or furthest past a limit, the first of equals.
-
-    A row with no limit has no worst and gives None.
-    """
-    if low is None and high is None:
-        return None
-
-    def margin(value):
-        margins = []
-        if low is not None:
-            margins.append(value - low)
-        if high is not None:
-            margins.append(high - value)
-        return min(margins)
-
-    return min(range(len(values)), key=lambda index: margin(values[index]))
-
-
-def close(first, second):
-    return abs(first - second) <= TABLE_TOLERANCE * max(abs(first), abs(second), 1e-30)
-
-
-def on_pending(config, row, pending):
-    key = f"{config.name}:spec:{row.name}"
-    return any(fnmatch.fnmatchcase(key, item) for item, _ in pending)
-
-
-def results(config, values, table, pending):
-    """Return one result per row of the limits, checked against values.csv and table.md."""
-    known = {row.name for row in config.rows}
-    strays = sorted({name for name, *_ in values} - known)
-    if strays:
-        raise DatasheetError(f"values.csv holds rows that the limits do not: {', '.join(strays)}")
-    if len(table) != len(config.rows):
-        raise DatasheetError(f"table.md has {len(table)} rows and the limits {len(config.rows)}")
-
-    found = []
-    for row, entry in zip(config.rows, table):
-        if entry["Row"] not in (row.about, row.name):
-            raise DatasheetError(f"table.md row {entry['Row']!r} is not row {row.name} of the limits")
-        if entry["Unit"] != row.unit:
-            raise DatasheetError(f"table.md gives row {row.name} in {entry['Unit']!r}, the limits in {row.unit!r}")
-        mine = [(where, value, unit, netlist) for name, where, value, unit, netlist in values if name == row.name]
-        pending_row = on_pending(config, row, pending)
-
-        if entry["state"] == "not measured":
-            if mine:
-                raise DatasheetError(f"row {row.name} is not measured in table.md but has figures in values.csv")
-            if not pending_row:
-                raise DatasheetError(f"row {row.name} has no figure and is not on the pending list")
-            found.append(Result(row=row, status="pending" + (", stretch" if row.stretch else "")))
-            continue
-        if not mine:
-            raise DatasheetError(f"row {row.name} has no figure in values.csv")
-        units = sorted({unit for _, _, unit, _ in mine})
-        if units != [row.unit]:
-            raise DatasheetError(f"values.csv gives row {row.name} in {', '.join(units)}, the limits in {row.unit!r}")
-
-        numbers = [value for _, value, _, _ in mine]
-        least = min(range(len(numbers)), key=numbers.__getitem__)
-        greatest = max(range(len(numbers)), key=numbers.__getitem__)
-        worst = worst_index(numbers, row.low, row.high)
-        checks = [("Least", least), ("Greatest", greatest)] + ([("Worst", worst)] if worst is not None else [])
-        for column, index in checks:
-            if not close(numbers[index], entry[column]):
-                raise DatasheetError(f"row {row.name}: values.csv gives {column.lower()} {numbers[index]:g}, "
-                                     f"table.md {entry[column]:g}")
-
-        status = entry["state"]
-        if pending_row:
-            status += ", pending"
-        if row.stretch:
-            status += ", stretch"
-
-        def pick(index):
-            return None if index is None else (numbers[index], mine[index][0])
-
-        found.append(Result(row=row, status=status, count=len(numbers), worst=pick(worst), least=pick(least),
-                            greatest=pick(greatest),
-                            netlists=sorted({NETLIST_WORDS[netlist] for _, _, _, netlist in mine}),
-                            places=[where for where, _, _, _ in mine]))
-    return found
+        cells.append([cell.strip() for cell in line[1:-1].split("|")])
+    if len(cells) < 2 or cells[0] != TABLE_HEADER or cells[1] != ["---"] * len(TABLE_HEADER):
+        raise DatasheetError(f"{shown(path)}: header is not | {' | '.join(TABLE_HEADER)} | and its separator")
+    for number, entry in enumerate(cells[2:], start=3):
+        if len(entry) != len(TABLE_HEADER):
+            raise DatasheetError(f"{shown(path)}:{number}: expected {len(TABLE_HEADER)} cells, read {len(entry)}")
+    return [dict(zip(TABLE_HEADER, entry)) for entry in cells[2:]]
 
 
 # Text
 
-def place_of(where, config):
-    """Return the corner, temperature, other settings and sample of a place in values.csv."""
-    match = WHERE.match(where)
-    if not match:
-        raise DatasheetError(f"can't read the place {where!r}")
-    corner = match.group("corner")
-    if corner not in config.corners:
-        raise DatasheetError(f"place {where!r} names an unknown corner")
-    settings = dict(setting.split("=", 1) for setting in match.group("settings").split())
-    temp = settings.pop("temp", None)
-    try:
-        temp = float(temp) if temp is not None else float(config.corners[corner]["temp"])
-    except ValueError:
-        raise DatasheetError(f"place {where!r} has no number for its temperature")
-    sample = int(match.group("sample")) if match.group("sample") else None
-    return corner, temp, settings, sample
+def row_of(entry, config):
+    """Return the name and bench of a row of table.md."""
+    if entry["Row"] not in config.benches:
+        raise DatasheetError(f"table.md row {entry['Row']!r} is no row of {shown(config.path)}")
+    return config.benches[entry["Row"]]
 
 
-def place_text(where, config, row=None):
-    """Return 'corner, temperature, sample' for a place in values.csv."""
-    corner, temp, settings, sample = place_of(where, config)
-    if row is not None and row.bench in config.cornerless:
-        return "no corner"
-    parts = [corner, f"{temp:g} C"]
-    vdd = settings.pop("vdd", None)
-    if vdd is not None:
-        parts.append(f"{vdd} V")
-    parts += [f"{name}={value}" for name, value in settings.items()]
-    if sample is not None:
-        parts.append(f"sample {sample}")
-    return ", ".join(parts)
+def source_text(entry, config, run):
+    """Return what a row's figures come from: the model, the RTL, or the netlists that the run simulates."""
+    _, bench = row_of(entry, config)
+    if not entry["Worst"] and not entry["Least"]:
+        return ""
+    if bench in BENCH_SOURCES:
+        return BENCH_SOURCES[bench].format(cells=netlist_phrase(run.cells))
+    return netlist_phrase(run.cells)
 
 
-def unit_text(unit):
-    return "" if not unit else unit if unit == "%" else f" {unit}"
+def results_lines(entries, config, run):
+    lines = []
+    for entry in entries:
+        unit = entry["Unit"]
+        figure = entry["Worst"] or (f"{entry['Least']} to {entry['Greatest']}" if entry["Least"] else "")
+        name, bench = row_of(entry, config)
+        where = "no corner" if bench in config.cornerless else entry["Where"]
+        lines.append([f"{entry['Row']} (`{name}`)", f"{entry['Limit']} {unit}".strip(), f"{figure} {unit}".strip() if figure else "",
+                      where, source_text(entry, config, run), entry["Status"]])
+    return lines
 
 
-def limit_text(row):
-    unit = unit_text(row.unit)
-    if row.low is not None and row.high is not None:
-        return f"{row.low:g} to {row.high:g}{unit}"
-    if row.high is not None:
-        return f"at most {row.high:g}{unit}"
-    if row.low is not None:
-        return f"at least {row.low:g}{unit}"
-    return "none, reported"
+def provenance_text(run, commit, config):
+    parts = []
+    for cell, kind in run.cells.items():
+        if kind == "extracted":
+            detail = PARASITICS.get(config.parasitics.get(cell, "c"), config.parasitics.get(cell, "c"))
+            parts.append(f"{cell} from its layout as extracted by Magic ({detail})")
+        else:
+            parts.append(f"{cell} from its schematic netlist")
+    return (f"Every figure below comes from the sign-off run in `{shown(run.path)}`, made by `{run.command}`, "
+            f"whose verdict is {run.verdict}. Its date is the time of its values.csv, {run.date}, because the run "
+            f"folder records no date. The datasheet was written at commit {commit} with no local changes to "
+            f"tracked files, and those two facts are all that were compared to take the run as current: the run "
+            f"folder records no commit. The run simulates {' and '.join(parts)}. The table gives the command's "
+            f"own table.md as it stands, with the netlist of each row beside it.")
 
 
-def worst_cells(result, config):
-    """Return the worst figure and its place, or the spread of a row with no limit."""
-    unit = unit_text(result.row.unit)
-    if result.least is None:
-        return "", ""
-    if result.worst is None:
-        return (f"{number_text(result.least[0])} to {number_text(result.greatest[0])}{unit}",
-                f"{place_text(result.least[1], config, result.row)} to "
-                f"{place_text(result.greatest[1], config, result.row)}")
-    return f"{number_text(result.worst[0])}{unit}", place_text(result.worst[1], config, result.row)
-
-
-def title_of(row):
-    return TITLES.get(row.name, row.about)
-
-
-def coverage_text(result, config):
-    """Return the corners, temperatures and samples that a row's figures cover."""
-    row = result.row
-    if row.bench in config.cornerless:
-        return f"no corner, because {config.cornerless[row.bench]}"
-    if not result.places:
-        return "not run"
-    places = [place_of(where, config) for where in result.places]
-    corners = [name for name in config.corners if any(corner == name for corner, *_ in places)]
-    temps = sorted({temp for _, temp, _, _ in places})
-    own = all(temp == config.corners[corner]["temp"] for corner, temp, _, _ in places)
-    if len(corners) == 1:
-        text = f"{corners[0]} at {', '.join(f'{temp:g}' for temp in temps)} C"
-    elif own:
-        text = f"{', '.join(corners)}, each at its own temperature"
-    else:
-        text = f"{', '.join(corners)} at {', '.join(f'{temp:g}' for temp in temps)} C"
-    samples = {sample for *_, sample in places if sample is not None}
-    if samples:
-        text += f", {len(samples)} mismatch samples"
-    return text
-
-
-def table(header, lines):
-    text = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
-    text += ["| " + " | ".join(cells) + " |" for cells in lines]
-    return "\n".join(text)
-
-
-def pins_table(top_netlist):
-    """Return the pin table, after checking it against the top level's ports."""
-    path = ROOT / top_netlist
-    ports = None
-    for line in path.read_text().splitlines() if path.is_file() else []:
-        fields = line.split()
-        if len(fields) > 1 and fields[0].lower() == ".subckt" and fields[1] == "lpf_top":
-            ports = fields[2:]
-    if ports is None:
-        raise DatasheetError(f"{top_netlist}: no .subckt lpf_top line")
-    listed = [name for names, _, _ in PINS for name in names]
-    if sorted(listed) != sorted(ports):
-        raise DatasheetError(f"the pin table lists {' '.join(listed)}, lpf_top has {' '.join(ports)}")
-    return table(["Pin", "Direction", "Function"],
-                 [[" to ".join([names[0], names[-1]]) if len(names) > 1 else names[0], direction, function]
-                  for names, direction, function in PINS])
+def codes_text(codes, config):
+    if not codes:
+        return "The run holds no trim search, so the codes that it chose are not known."
+    lines = []
+    for corner in (name for name in config.corners if name in codes):
+        values = codes[corner]
+        lines.append([corner, f"{values[0]}" if len(values) == 1 else f"{values[0]} to {values[-1]}"])
+    return (f"The {trimmed.SEARCH_TEMP:g} C search of the run chose these codes over its parts.\n\n"
+            + table(["Corner", "Codes chosen"], lines))
 
 
 def corner_table(config):
@@ -630,21 +366,6 @@ def corner_table(config):
         passives = ", ".join(f"{corner[key]} {key}" for key in ("res", "cap") if key in corner) or "typical"
         lines.append([name, corner["process"], f"{corner['vdd']:g} V", f"{corner['temp']:g} C", passives])
     return table(["Corner", "Process", "Supply", "Temperature", "Passives"], lines)
-
-
-def conditions_table(config):
-    supplies = [corner["vdd"] for corner in config.corners.values()]
-    temps = [corner["temp"] for corner in config.corners.values()] + [temp for row in config.rows for temp in row.temps]
-    lines = [
-        ["Supply", f"{min(supplies):g} to {max(supplies):g} V"],
-        ["Temperature", f"{min(temps):g} to {max(temps):g} C"],
-        ["Input common mode", "0.9 V"],
-        ["Source", "0.9 V through 1 kOhm, 1 ns edges, in every testbench"],
-        ["Load", "1 pF of cap_mim_m3_1 on vout (the ADC input)"],
-        ["Trim code", f"static on trim0 to trim3, chosen once at {trimmed.SEARCH_TEMP:g} C and "
-                      f"{trimmed.SEARCH_VDD:g} V for each part, code {trimmed.DEFAULT_CODE} by default"],
-    ]
-    return table(["Condition", "Value"], lines)
 
 
 def png_comments(path):
@@ -661,8 +382,7 @@ def png_comments(path):
             texts[key.decode("latin-1")] = value.decode("latin-1")
         elif kind == b"iTXt":
             key, _, rest = body.partition(b"\x00")
-            compressed, rest = rest[0], rest[2:]
-            rest = rest.split(b"\x00", 2)[2]
+            compressed, rest = rest[0], rest[2:].split(b"\x00", 2)[2]
             texts[key.decode("latin-1")] = (zlib.decompress(rest) if compressed else rest).decode("utf-8")
         if kind == b"IEND":
             break
@@ -681,86 +401,11 @@ def check_figures(folder, run):
         if note != figure_note(run.path):
             raise DatasheetError(f"{shown(path)} is not from {shown(run.path)} (its note reads {note!r}); "
                                  f"run make figures with this run")
-    layout = folder / LAYOUT_FIGURE[0]
-    if not layout.is_file():
-        raise DatasheetError(f"{shown(layout)}: no such file, run make layout-png")
+    if not (folder / LAYOUT_FIGURE[0]).is_file():
+        raise DatasheetError(f"{shown(folder / LAYOUT_FIGURE[0])}: no such file, run make layout-png")
 
 
-def provenance_text(run, commit, changed, config, found):
-    lines = [
-        f"Every figure below comes from the sign-off run in `{shown(run.path)}`, made by `{run.command}` "
-        f"and written on {run.date}, whose verdict is {run.verdict}. The work tree was at commit "
-        f"{commit} when this datasheet was written.",
-    ]
-    recorded = len(run.inputs)
-    if changed:
-        lines.append(f"Of the {recorded} inputs that the run records, these differ from the work tree: "
-                     f"{', '.join(f'`{name}`' for name in changed)}.")
-    elif recorded:
-        lines.append(f"The {recorded} inputs that the run records equal those of the work tree.")
-    parts = []
-    for cell, kind in run.cells.items():
-        if kind == "extracted":
-            detail = PARASITICS.get(config.parasitics.get(cell, "c"), config.parasitics.get(cell, "c"))
-            parts.append(f"{cell} from its layout as extracted by Magic ({detail})")
-        else:
-            parts.append(f"{cell} from its schematic netlist")
-    lines.append(f"The run simulates {' and '.join(parts)}. The Netlist column gives what each figure comes "
-                 "from. The run's values.csv calls a figure schematic when any cell of its bench is schematic, so a "
-                 "transistor figure there is one of the schematic OTAs with the extracted core.")
-    return " ".join(lines)
-
-
-def source_text(result, run):
-    """Return what a row's figures come from: the model, the RTL, a layout, or the netlists that the run simulates."""
-    simulated = netlist_phrase(run.cells)
-    if not result.netlists:
-        return ""
-    if result.row.bench in BENCH_SOURCES:
-        return BENCH_SOURCES[result.row.bench].format(cells=simulated)
-    if result.netlists == ["schematic"] and "extracted" in run.cells.values():
-        return simulated
-    return ", ".join(result.netlists)
-
-
-def results_lines(found, config, run=None):
-    lines = []
-    for result in found:
-        worst, where = worst_cells(result, config)
-        cells = [f"{title_of(result.row)} (`{result.row.name}`)", limit_text(result.row), worst, where]
-        if run is not None:
-            cells += [str(result.count) if result.count else "", source_text(result, run)]
-        lines.append(cells + [result.status])
-    return lines
-
-
-def spread_text(found, config):
-    untrimmed = next((result for result in found if result.row.name == UNTRIMMED_ROW), None)
-    if untrimmed is None:
-        raise DatasheetError(f"the limits have no row {UNTRIMMED_ROW}")
-    if untrimmed.least is None:
-        return f"The run has no figure of row `{UNTRIMMED_ROW}`, so the untrimmed spread is not known yet."
-    unit = unit_text(untrimmed.row.unit)
-    return (f"At the default code {trimmed.DEFAULT_CODE} the cutoff lies between "
-            f"{number_text(untrimmed.least[0])}{unit} ({place_text(untrimmed.least[1], config)}) and "
-            f"{number_text(untrimmed.greatest[0])}{unit} ({place_text(untrimmed.greatest[1], config)}) "
-            f"over the {untrimmed.count} figures of row `{UNTRIMMED_ROW}`. The trim removes this spread.")
-
-
-def codes_text(codes, config):
-    if not codes:
-        return "The run holds no trim search, so the codes it chose are not known."
-    lines = []
-    for corner in config.corners:
-        if corner in codes:
-            values = codes[corner]
-            span = f"{values[0]}" if len(values) == 1 else f"{values[0]} to {values[-1]}"
-            lines.append([corner, span])
-    return (f"The {trimmed.SEARCH_TEMP:g} C search of the run chose these codes over its parts.\n\n"
-            + table(["Corner", "Codes chosen"], lines))
-
-
-def datasheet_text(config, run, commit, changed, found, codes, pending, figures_link):
+def datasheet_text(config, run, commit, entries, codes, pending, figures_link):
     blocks = [
         f"<!-- Written by make datasheet ({GENERATOR}) from the sign-off run in {shown(run.path)}. "
         f"Edit the generator, not this file. -->",
@@ -771,21 +416,17 @@ def datasheet_text(config, run, commit, changed, found, codes, pending, figures_
         "res_high_po resistor, so the cutoff follows an RC product of two PDK parts. A 4-bit trim of that "
         "resistor, chosen once at 27 C, removes the process spread.",
         "## Pins",
-        pins_table(TOP_NETLIST),
+        table(["Pin", "Direction", "Function"], [list(pin) for pin in PINS]),
         "## Operating conditions",
-        conditions_table(config),
-        "The rows are judged at these corners, each as its definition below gives.",
+        f"The input is 0.9 V through 1 kOhm, the load 1 pF of cap_mim_m3_1 on vout, and the trim code is chosen "
+        f"once at {trimmed.SEARCH_TEMP:g} C and {trimmed.SEARCH_VDD:g} V for each part. The rows are judged at "
+        f"these corners.",
         corner_table(config),
         codes_text(codes, config),
         "## Results",
-        provenance_text(run, commit, changed, config, found),
-        table(["Row", "Limit", "Worst", "Where", "Figures", "Netlist", "Status"], results_lines(found, config, run)),
+        provenance_text(run, commit, config),
+        table(["Row", "Limit", "Worst", "Where", "Netlist", "Status"], results_lines(entries, config, run)),
         "A stretch row gates nothing. A pending row is listed in `signoff/pending` below.",
-        "### Untrimmed spread",
-        spread_text(found, config),
-        "### Row definitions",
-        table(["Row", "Definition", "Judged at"],
-              [[f"`{result.row.name}`", result.row.about, coverage_text(result, config)] for result in found]),
         "## Plots",
         "`make figures` draws these plots from the same run, and each names the run and its netlists underneath.",
     ]
@@ -799,11 +440,11 @@ def datasheet_text(config, run, commit, changed, found, codes, pending, figures_
     return "\n\n".join(blocks) + "\n"
 
 
-def readme_block(config, run, commit, found):
+def readme_block(config, run, commit, entries):
     return "\n\n".join([
         START_MARKER,
         f"Figures from `{run.command}` on {run.date} ({run.verdict}), at commit {commit}.",
-        table(["Row", "Limit", "Worst figure", "Where", "Status"], results_lines(found, config)),
+        table(["Row", "Limit", "Worst", "Where", "Netlist", "Status"], results_lines(entries, config, run)),
         END_MARKER,
     ])
 
@@ -833,41 +474,35 @@ def main(argv=None):
     parser.add_argument("--output", default=DEFAULT_OUTPUT, help=f"datasheet to write (default {DEFAULT_OUTPUT})")
     parser.add_argument("--readme", default=DEFAULT_README, help=f"README to update (default {DEFAULT_README})")
     parser.add_argument("--figures", default=DEFAULT_FIGURES, help=f"folder of the plots (default {DEFAULT_FIGURES})")
+    parser.add_argument("--tree", default=str(ROOT), help="git work tree whose commit is named (default the project)")
     arguments = parser.parse_args(argv)
 
     try:
-        # Read the configuration, the run and the pending list
+        # Read the run, the command's table and the pending list
         config = read_config(arguments.config)
         run = describe_run(arguments.run, config)
         progress(f"reading {shown(run.path)}, made by {run.command} on {run.date}")
-        values = read_values(run.path / "spec" / "values.csv")
         entries = read_table(run.path / "spec" / "table.md")
         pending = read_pending(arguments.pending)
-
-        # Match every row of the limits with its figures
-        found = results(config, values, entries, pending)
         codes = read_trim_codes(run.path)
         check_figures(arguments.figures, run)
-        commit = commit_of()
-        changed = changed_inputs(run)
-        for name in changed:
-            progress(f"note: {name} differs from the file that the run used")
+        commit = tree_state(arguments.tree)
 
         # Write the datasheet and the README's results
         output = Path(arguments.output)
         link = Path(os.path.relpath(Path(arguments.figures).resolve(), output.resolve().parent)).as_posix()
-        text = datasheet_text(config, run, commit, changed, found, codes, pending, link)
+        text = datasheet_text(config, run, commit, entries, codes, pending, link)
         readme = Path(arguments.readme)
         if not readme.is_file():
             raise DatasheetError(f"{shown(readme)}: no such file")
-        new_readme = updated_readme(readme.read_text(), readme_block(config, run, commit, found))
+        new_readme = updated_readme(readme.read_text(), readme_block(config, run, commit, entries))
     except DatasheetError as error:
         print(f"datasheet: error: {error}", file=sys.stderr)
         return 1
 
     output.parent.mkdir(parents=True, exist_ok=True)
     output.write_text(text)
-    progress(f"wrote {shown(output)} with {len(found)} rows and {len(pending)} open items")
+    progress(f"wrote {shown(output)} with {len(entries)} rows and {len(pending)} open items")
     readme.write_text(new_readme)
     progress(f"wrote the results of {shown(readme)}")
     return 0

@@ -10,6 +10,9 @@ import subprocess
 import sys
 from pathlib import Path
 
+# Aim 1.4% above 1 MHz, the middle of the cutoff drift that res_high_po alone
+# would give (+2.9% at -40 C, -5.8% at 125 C), so that whatever the OTA leaves
+# of that drift uncancelled is centred in the cutoff row's window
 TARGET_HZ = 1.014e6
 SEARCH_TEMP = 27.0
 SEARCH_VDD = 1.8

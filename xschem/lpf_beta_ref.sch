@@ -17,7 +17,7 @@ C {devices/lab_pin.sym} 20 -430 0 1 {name=l1 lab=vdd}
 C {devices/lab_pin.sym} -20 -400 0 0 {name=l2 lab=vbp}
 C {devices/lab_pin.sym} 20 -370 0 1 {name=l3 lab=cascode1}
 C {devices/lab_pin.sym} 20 -400 0 1 {name=l4 lab=vdd}
-T {mirror unit: W/L = 2 keeps Vsg near 0.8 V at ss_cold, L=2 for matching} 80 -410 0 0 0.2 0.2 {}
+T {mirror unit: W/L = 2 keeps Vsg near 0.8 V at ss_cold. Four 4 um fingers at L = 8 for the 2% I_ref sigma budget, because the pfet_01v8_lvt threshold spread is twice the nfet's and at K = 4 a mirror ratio error moves I_ref one for one} 80 -410 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -240 0 0 {name=MPC1 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 -270 0 1 {name=l5 lab=cascode1}
 C {devices/lab_pin.sym} -20 -240 0 0 {name=l6 lab=vbpc}
@@ -29,7 +29,7 @@ C {devices/lab_pin.sym} 20 -70 0 1 {name=l9 lab=mid1}
 C {devices/lab_pin.sym} -20 -40 0 0 {name=l10 lab=vbn}
 C {devices/lab_pin.sym} 20 -10 0 1 {name=l11 lab=vss}
 C {devices/lab_pin.sym} 20 -40 0 1 {name=l12 lab=vss}
-T {reference unit U, same length and current density as the OTA input pair} 80 -50 0 0 0.2 0.2 {}
+T {reference unit U: W/L = 0.35 with K = 4 sets gm1 near 1/R at 2.5 uA, and 2.8 by 8 um holds I_ref sigma near 2%. The OTA pair is another device at its own density, so Gm/gm1 is a sized ratio} 80 -130 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -400 0 0 {name=MP2 L=8 W=16 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 620 -430 0 1 {name=l13 lab=vdd}
 C {devices/lab_pin.sym} 580 -400 0 0 {name=l14 lab=vbp}
@@ -108,3 +108,10 @@ C {devices/lab_pin.sym} 1520 -70 0 1 {name=l1021 lab=vbpc}
 C {devices/lab_pin.sym} 1480 -40 0 0 {name=l1022 lab=vbn}
 C {devices/lab_pin.sym} 1520 -10 0 1 {name=l1023 lab=midb}
 C {devices/lab_pin.sym} 1520 -40 0 1 {name=l1024 lab=vss}
+
+T {self-cascode top of M1, eight times wider per length: holds M1's drain near a fixed voltage, so I_ref moves 0.3% over 1.62 to 1.98 V against the 0.5% supply budget} 380 -20 0 0 0.2 0.2 {}
+T {self-cascode top of M2A, as M1T, so every unit of K = 4 sits at M1's drain voltage} 980 -20 0 0 0.2 0.2 {}
+T {self-cascode top of M2B, as M2AT} 980 140 0 0 0.2 0.2 {}
+T {self-cascode top of M2C, as M2AT} 980 300 0 0 0.2 0.2 {}
+T {self-cascode top of M2D, as M2AT} 980 460 0 0 0.2 0.2 {}
+T {self-cascode top of MNB, as M1T, so the cascode bias current copies I_ref at any vbpc} 1580 -20 0 0 0.2 0.2 {}

@@ -39,7 +39,7 @@ C {devices/lab_pin.sym} 120 170 0 1 {name=l17 lab=sense}
 C {devices/lab_pin.sym} 80 200 0 0 {name=l18 lab=vbn}
 C {devices/lab_pin.sym} 120 230 0 1 {name=l19 lab=vss}
 C {devices/lab_pin.sym} 120 200 0 1 {name=l20 lab=vss}
-T {reference unit: sinks about I_ref once running, ten times the pull-up} 180 190 0 0 0.2 0.2 {}
+T {sense sink on vbn: W = 0.7, L = 2 sinks the pull-up's 0.10 to 0.27 uA in triode once the reference runs, which holds the sense node below vbn and the injector off. It takes no current of its own from the reference} 180 190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 500 200 0 0 {name=MSI L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 520 170 0 1 {name=l21 lab=vdd}
 C {devices/lab_pin.sym} 480 200 0 0 {name=l22 lab=sense}
