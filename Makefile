@@ -53,7 +53,7 @@ SIGMA_SAMPLES ?= 20
 SIM = signoff sim -j $(JOBS)
 SUMMARY = $(PYTHON) tools/summary.py
 CORNERS := tt,ss_cold,ff_hot
-CROSSINGS := ss_cold,ff_hot_low_supply,ss_cold_low_rc,ss_hot_low_rc,ff_cold_high_rc,ff_hot_high_rc
+CROSSINGS := ss_cold,ff_hot_low_supply,ss_cold_low_rc,ss_hot_low_rc,ss_hot_high_rc,ff_cold_high_rc,ff_cold_low_rc,ff_hot_high_rc
 
 NOMINAL_BENCHES := core startup func ac noise thd step
 NOMINAL_FIGURES := core.iref_ua startup.settle_pct startup.idd_ua func.rejection_db ac.cutoff_mhz \
@@ -64,10 +64,12 @@ TYPICAL_FIGURES := core.iref_ua startup.settle_pct startup.idd_ua ac.cutoff_mhz 
 SIGMA_FIGURES := core.iref_ua trim.untrimmed_mhz
 CROSSING_BENCHES := core startup start_supply ota trim
 CROSSING_FIGURES := core.iref_ua core.ib1_code0_ua core.ib1_code15_ua startup.settle_pct \
-  'start_supply.start_vdd_code*_v' 'ota.least_sat_mv_*' trim.cutoff_mhz trim.code
+  'start_supply.start_vdd_code*_v' 'ota.least_sat_mv_*' 'ota.least_weak_mv_*' 'ota.mirror_*' \
+  'ota.gain_db_*' 'ota.gm_pole_mhz_*' trim.cutoff_mhz trim.code
 CROSSING_RULES := --require 'dead bias:core.*_ua>=0.2' --require 'dead bias:startup.settle_pct<=5' \
   --require 'start above the lowest supply:start_supply.start_vdd_code*_v<=1.62' \
-  --require 'unsaturated OTA device:ota.least_sat_mv_*>=0' \
+  --require 'OTA device within 25 mV of saturation:ota.least_sat_mv_*>=25' \
+  --require 'weak-inversion OTA device under 4 UT:ota.least_weak_mv_*>=0' \
   --require 'trim code at an end of its range:ota.code>=1' --require 'trim code at an end of its range:ota.code<=14' \
   --require 'trim code at an end of its range:trim.code>=1' --require 'trim code at an end of its range:trim.code<=14'
 
@@ -84,9 +86,9 @@ corners: netlist
 	if [ $$status -ne 0 ]; then echo "corners: a run or the summary failed, see above"; fi; \
 	exit $$status
 
-# Run the OTA deck at the typical and the slow, cold corner
+# Run the OTA deck at the three corners, on the schematic because it probes devices
 ota: netlist
-	$(SIM) --out $(OUT)/ota signoff/lpf.toml ota --corner tt,ss_cold
+	$(SIM) --out $(OUT)/ota signoff/lpf.toml ota --corner $(CORNERS) --schematic
 
 # Run the typical set over the fixed mismatch seeds at every corner
 mc: netlist

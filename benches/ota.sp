@@ -74,12 +74,17 @@ while index < 3
   end
 
   * Devices meant for weak inversion also need 4 UT of Vds
+  let least_weak = 1
   foreach device xmt
     let weak = abs(@m.xota.{$device}.msky130_fd_pr__nfet_01v8[vds]) - 4*ut
-    if weak < sat_{$device}
-      let sat_{$device} = weak
+    let weak_mv = weak*1000
+    echo "weak_{$device}_mv_$tag = $&weak_mv"
+    if weak < least_weak
+      let least_weak = weak
     end
   end
+  let least_weak_mv = least_weak*1000
+  echo "least_weak_mv_$tag = $&least_weak_mv"
 
   * Ratio of each B = 2 mirror against its diode, divided by B
   let mirror_p = (@m.xota.xmp3a.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xota.xmp3b.msky130_fd_pr__pfet_01v8_lvt[id])/(2*@m.xota.xmp1.msky130_fd_pr__pfet_01v8_lvt[id])
