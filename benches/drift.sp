@@ -21,8 +21,8 @@ vcm cm 0 0.9
 vinp inp cm dc 0 ac 0.5
 vinn cm inn dc 0 ac 0.5
 vout out 0 dc 0.9
-xota vdd 0 ib1 inp inn out lpf_ota
-xnext vdd 0 ib2 n1 next next lpf_ota
+xota vdd 0 ib1 inp inn out trim0 trim1 trim2 trim3 lpf_ota
+xnext vdd 0 ib2 n1 next next trim0 trim1 trim2 trim3 lpf_ota
 vn1 n1 0 0.9
 cnext next 0 4p
 
@@ -48,6 +48,14 @@ echo "replica_ua = $&irep_ua"
 echo "r_kohm = $&r_kohm"
 set r_text = "$&r_kohm"
 
+* Terms of Gm over gm1: the B = 2 mirror ratio, the pair's gm against the
+* reference unit's (the inversion-level term that cancels the resistor's
+* coefficient), and the degeneration 1/(1 + x)
+let mirror = (@m.xota.xmp3a.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xota.xmp3b.msky130_fd_pr__pfet_01v8_lvt[id])/(2*@m.xota.xmp1.msky130_fd_pr__pfet_01v8_lvt[id])
+echo "mirror_ratio = $&mirror"
+set mirror_text = "$&mirror"
+set gm_pair_text = "$&@m.xota.xm1.msky130_fd_pr__nfet_01v8_lvt[gm]"
+
 * Transconductance of the OTA at 10 kHz and its phase at 1 MHz
 ac lin 1 10k 10k
 let gm_uav = mag(i(vout))*1e6
@@ -58,6 +66,10 @@ let ratio = gm_uav/gm1_uav
 echo "gm1_uav = $&gm1_uav"
 echo "gm1r = $&gm1r"
 echo "gm_over_gm1 = $&ratio"
+let pair_term = $gm_pair_text*1e6/gm1_uav
+let degeneration = gm_uav/(2*$gm_pair_text*1e6*$mirror_text)
+echo "pair_over_gm1 = $&pair_term"
+echo "degeneration = $&degeneration"
 set gm_text = "$&gm_uav"
 ac lin 1 1meg 1meg
 let phase_deg = ph(i(vout))*180/pi

@@ -22,10 +22,10 @@ vcm cm 0 0.9
 vinp inp cm dc 0 ac 0.5
 vinn cm inn dc 0 ac 0.5
 vout out 0 dc 0.9 ac 0
-xota vdd_ota 0 ib1 inp inn out lpf_ota
+xota vdd_ota 0 ib1 inp inn out trim0 trim1 trim2 trim3 lpf_ota
 
 * Second OTA as the integrator that follows, on the other bias output
-xnext vdd 0 ib2 n1 next next lpf_ota
+xnext vdd 0 ib2 n1 next next trim0 trim1 trim2 trim3 lpf_ota
 vn1 n1 0 0.9
 cnext next 0 4p
 
@@ -62,21 +62,30 @@ while index < 3
   let gm1 = @m.xota.xm1.msky130_fd_pr__nfet_01v8_lvt[gm]
   let id1 = @m.xota.xm1.msky130_fd_pr__nfet_01v8_lvt[id]
   let gmid1 = gm1/id1
+  set gm_pair_text = "$&gm1"
   let ut = v(thermal)
-  foreach device xm1 xm2 xmbc xmct xmn1c xmn2c
+  foreach device xm1 xm2 xmbc xmn1c xmn2c
     let sat_{$device} = abs(@m.xota.{$device}.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xota.{$device}.msky130_fd_pr__nfet_01v8_lvt[vdsat])
   end
-  foreach device xmt xmb xmc xmn1 xmn2
+  foreach device xmt1 xmt2 xmb xmc xmn1 xmn2
     let sat_{$device} = abs(@m.xota.{$device}.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xota.{$device}.msky130_fd_pr__nfet_01v8[vdsat])
   end
-  foreach device xmpb xmp1 xmp2 xmp3a xmp3b xmp4a xmp4b xmp3c xmp3d xmp4c xmp4d
+  foreach device xmpb xmp1 xmp2 xmp3a xmp3b xmp4a xmp4b xmp1c xmp2c xmp3c xmp3d xmp4c xmp4d
     let sat_{$device} = abs(@m.xota.{$device}.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xota.{$device}.msky130_fd_pr__pfet_01v8_lvt[vdsat])
   end
 
   * Devices meant for weak inversion also need 4 UT of Vds
   let least_weak = 1
-  foreach device xmt
+  foreach device xmt1 xmt2 xmb xmc
     let weak = abs(@m.xota.{$device}.msky130_fd_pr__nfet_01v8[vds]) - 4*ut
+    let weak_mv = weak*1000
+    echo "weak_{$device}_mv_$tag = $&weak_mv"
+    if weak < least_weak
+      let least_weak = weak
+    end
+  end
+  foreach device xm1 xm2
+    let weak = abs(@m.xota.{$device}.msky130_fd_pr__nfet_01v8_lvt[vds]) - 4*ut
     let weak_mv = weak*1000
     echo "weak_{$device}_mv_$tag = $&weak_mv"
     if weak < least_weak
@@ -92,12 +101,12 @@ while index < 3
   echo "mirror_p_$tag = $&mirror_p"
   echo "mirror_n_$tag = $&mirror_n"
 
-  let tail_v = v(xota.tail)
+  let tail_v = v(xota.s1)
   echo "gmid_pair_$tag = $&gmid1"
   echo "idd_ua_$tag = $&idd_ota"
   echo "tail_v_$tag = $&tail_v"
   let least = sat_xm1
-  foreach device xm1 xm2 xmbc xmct xmn1c xmn2c xmt xmb xmc xmn1 xmn2 xmpb xmp1 xmp2 xmp3a xmp3b xmp4a xmp4b xmp3c xmp3d xmp4c xmp4d
+  foreach device xm1 xm2 xmbc xmn1c xmn2c xmt1 xmt2 xmb xmc xmn1 xmn2 xmpb xmp1 xmp2 xmp3a xmp3b xmp4a xmp4b xmp1c xmp2c xmp3c xmp3d xmp4c xmp4d
     let this = sat_{$device}
     let this_mv = this*1000
     echo "sat_{$device}_mv_$tag = $&this_mv"
@@ -113,6 +122,10 @@ while index < 3
   let gm_low = mag(i(vout))
   let gm_uav = gm_low*1e6
   echo "gm_uav_$tag = $&gm_uav"
+
+  * Degeneration (gm + gmb) Rs of the pair, from its gm against Gm = 2 gm/(1 + x)
+  let degeneration_x = 2*$gm_pair_text/gm_low - 1
+  echo "degeneration_x_$tag = $&degeneration_x"
   set gm_text = "$&gm_low"
 
   * Phase of Gm at 1 MHz. The lag gives the single pole that would lag as

@@ -21,13 +21,13 @@ vcm1 cm1 0 0.9
 vinp1 inp1 cm1 dc 0 ac 0.5
 vinn1 cm1 inn1 dc 0 ac 0.5
 vout1 out1 0 dc 0.9 ac 0
-xota1 vdd 0 ib1 inp1 inn1 out1 lpf_ota
+xota1 vdd 0 ib1 inp1 inn1 out1 trim0 trim1 trim2 trim3 lpf_ota
 
 vcm2 cm2 0 0.9
 vinp2 inp2 cm2 dc 0 ac 0.5
 vinn2 cm2 inn2 dc 0 ac 0.5
 vout2 out2 0 dc 0.9 ac 0
-xota2 vdd 0 ib2 inp2 inn2 out2 lpf_ota
+xota2 vdd 0 ib2 inp2 inn2 out2 trim0 trim1 trim2 trim3 lpf_ota
 
 .control
 save i(vout1) i(vout2) i(vinp1) i(vinn1) i(vinp2) i(vinn2)

@@ -15,8 +15,8 @@ vtrim3 trim3 0 {b3*vcore}
 
 * Filter as in lpf_top, with the core on its own supply
 xcore vddcore 0 trim0 trim1 trim2 trim3 ib1 ib2 lpf_bias_core
-xota1 vdd 0 ib1 vin vout n1 lpf_ota
-xota2 vdd 0 ib2 n1 vout vout lpf_ota
+xota1 vdd 0 ib1 vin vout n1 trim0 trim1 trim2 trim3 lpf_ota
+xota2 vdd 0 ib2 n1 vout vout trim0 trim1 trim2 trim3 lpf_ota
 xc1a n1 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 xc1b n1 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 xc1c n1 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2

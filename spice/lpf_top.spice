@@ -6,8 +6,8 @@
 xcore vdd vss trim0 trim1 trim2 trim3 ib1 ib2 lpf_bias_core
 
 * Integrators
-xota1 vdd vss ib1 vin vout n1 lpf_ota
-xota2 vdd vss ib2 n1 vout vout lpf_ota
+xota1 vdd vss ib1 vin vout n1 trim0 trim1 trim2 trim3 lpf_ota
+xota2 vdd vss ib2 n1 vout vout trim0 trim1 trim2 trim3 lpf_ota
 
 * C1 on n1, eight 1 pF units for ratio matching with C2
 xc1a n1 vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2

@@ -358,7 +358,7 @@ def test_script_refuses_included_leaf(project):
 def test_script_trim_refuses_top_defining_ota(project):
     root, run, environment = project
     with open(root / "spice" / "lpf_top.spice", "a") as stream:
-        stream.write(".subckt lpf_ota vdd vss ib inp inn out\n.ends lpf_ota\n")
+        stream.write(".subckt lpf_ota vdd vss ib inp inn out trim0 trim1 trim2 trim3\n.ends lpf_ota\n")
     result = run_script(root, environment, "trim")
     assert result.returncode != 0
     assert result.stdout == ""
