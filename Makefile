@@ -61,7 +61,7 @@ NOMINAL_FIGURES := core.iref_ua startup.settle_pct startup.idd_ua func.rejection
 TYPICAL_BENCHES := core startup ac noise thd trim
 TYPICAL_FIGURES := core.iref_ua startup.settle_pct startup.idd_ua ac.cutoff_mhz ac.peaking_db \
   noise.noise_uvrms thd.thd_dbc trim.cutoff_mhz trim.untrimmed_mhz trim.code
-SIGMA_FIGURES := core.iref_ua trim.untrimmed_mhz
+SIGMA_FIGURES := core.iref_ua trim.untrimmed_mhz offset.offset_mv
 CROSSING_BENCHES := core startup start_supply ota trim
 CROSSING_FIGURES := core.iref_ua core.ib1_code0_ua core.ib1_code15_ua startup.settle_pct \
   'start_supply.start_vdd_code*_v' 'ota.least_sat_mv_*' 'ota.least_weak_mv_*' 'ota.mirror_*' \
@@ -98,10 +98,10 @@ mc: netlist
 	if [ $$status -ne 0 ]; then echo "mc: a run or the summary failed, see above"; fi; \
 	exit $$status
 
-# Spread of the reference current and the untrimmed cutoff at tt and 27 C
+# Spread of the reference current, the untrimmed cutoff and the output offset at tt and 27 C
 sigma: netlist
 	@status=0; \
-	$(SIM) --out $(OUT)/sigma signoff/lpf.toml core trim --corner tt --samples $(SIGMA_SAMPLES) --at temp=27 || status=1; \
+	$(SIM) --out $(OUT)/sigma signoff/lpf.toml core trim offset --corner tt --samples $(SIGMA_SAMPLES) --at temp=27 || status=1; \
 	$(SUMMARY) $(OUT)/sigma $(SIGMA_FIGURES:%=--figure %) || status=1; \
 	if [ $$status -ne 0 ]; then echo "sigma: a run or the summary failed, see above"; fi; \
 	exit $$status

@@ -16,10 +16,23 @@ module lpf_model #(
 
     localparam real PI = 3.14159265358979323846;
 
-    // The lag of each Gm is measured at 1 MHz and held as a single pole there
+    // The phase of each Gm is measured at 1 MHz. A lag is held as a single
+    // pole with that lag at 1 MHz, (1)/(1 + s TAU). A lead (a negative lag)
+    // is held as a zero over a pole at LEAD_POLE_HZ, (1 + s TZ)/(1 + s TAU),
+    // with the zero placed so that the pair leads by that phase at 1 MHz.
     localparam real LAG_HZ = 1.0e6;
-    localparam real TAU1 = $tan(lag1_deg * PI / 180.0) / (2.0 * PI * LAG_HZ);
-    localparam real TAU2 = $tan(lag2_deg * PI / 180.0) / (2.0 * PI * LAG_HZ);
+    localparam real LEAD_POLE_HZ = 50.0e6;
+    localparam real W_LAG = 2.0 * PI * LAG_HZ;
+    localparam real TAU_LEAD = 1.0 / (2.0 * PI * LEAD_POLE_HZ);
+    localparam real TAU1 = (lag1_deg >= 0.0) ? $tan(lag1_deg * PI / 180.0) / W_LAG : TAU_LEAD;
+    localparam real TAU2 = (lag2_deg >= 0.0) ? $tan(lag2_deg * PI / 180.0) / W_LAG : TAU_LEAD;
+    localparam real TZ1 = (lag1_deg >= 0.0) ? 0.0 : $tan(-lag1_deg * PI / 180.0 + $atan(W_LAG * TAU_LEAD)) / W_LAG;
+    localparam real TZ2 = (lag2_deg >= 0.0) ? 0.0 : $tan(-lag2_deg * PI / 180.0 + $atan(W_LAG * TAU_LEAD)) / W_LAG;
+
+    // Share of the pair's current that passes at once: out = K p + (1 - K) i,
+    // with TAU di/dt = p - i, gives (1 + s K TAU)/(1 + s TAU), so K TAU = TZ
+    localparam real K1 = (TAU1 > 0.0) ? TZ1 / TAU1 : 0.0;
+    localparam real K2 = (TAU2 > 0.0) ? TZ2 / TAU2 : 0.0;
 
     // Total node capacitance
     localparam real CN1 = c1 + cp1;
@@ -61,8 +74,8 @@ module lpf_model #(
             $fatal(1, "lpf_model: gm, is and vs must be positive");
         if (go1 < 0.0 || go2 < 0.0)
             $fatal(1, "lpf_model: go must not be negative");
-        if (lag1_deg < 0.0 || lag1_deg >= 90.0 || lag2_deg < 0.0 || lag2_deg >= 90.0)
-            $fatal(1, "lpf_model: lag must lie in 0 to 90 degrees");
+        if (lag1_deg <= -45.0 || lag1_deg >= 90.0 || lag2_deg <= -45.0 || lag2_deg >= 90.0)
+            $fatal(1, "lpf_model: lag must lie in -45 to 90 degrees");
         if (STEP_FS < 1)
             $fatal(1, "lpf_model: a lag of %g and %g degrees needs a step under 1 fs", lag1_deg, lag2_deg);
     end
@@ -96,14 +109,14 @@ module lpf_model #(
 
         // A zero lag leaves the current algebraic
         if (TAU1 > 0.0) begin
-            out1 = i1_now;
+            out1 = K1 * pair1 + (1.0 - K1) * i1_now;
             di1 = (pair1 - i1_now) / TAU1;
         end else begin
             out1 = pair1;
             di1 = 0.0;
         end
         if (TAU2 > 0.0) begin
-            out2 = i2_now;
+            out2 = K2 * pair2 + (1.0 - K2) * i2_now;
             di2 = (pair2 - i2_now) / TAU2;
         end else begin
             out2 = pair2;

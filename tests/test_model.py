@@ -23,14 +23,22 @@ def ladder(parameters, code):
     return parameters["r_fixed"] + parameters["r_lsb"] * (15 - code)
 
 
+def phase_term(lag_deg, s):
+    """Return the OTA's phase term: a pole for a lag, a zero over a 50 MHz pole for a lead."""
+    w = 2 * math.pi * 1e6
+    if lag_deg >= 0:
+        return 1 / (1 + s * math.tan(math.radians(lag_deg)) / w)
+    pole = 1 / (2 * math.pi * 50e6)
+    zero = math.tan(math.radians(-lag_deg) + math.atan(w * pole)) / w
+    return (1 + s * zero) / (1 + s * pole)
+
+
 def small_signal_gain(parameters, code, frequency):
     """Return H(j*2*pi*f) of the two integrators with lag, go and parasitics."""
     scale = (ladder(parameters, parameters["code_ref"]) / ladder(parameters, code)) ** parameters["exponent"]
     s = 2j * math.pi * frequency
-    tau1 = math.tan(math.radians(parameters["lag1_deg"])) / (2 * math.pi * 1e6)
-    tau2 = math.tan(math.radians(parameters["lag2_deg"])) / (2 * math.pi * 1e6)
-    y1 = parameters["gm1"] * scale / (1 + s * tau1)
-    y2 = parameters["gm2"] * scale / (1 + s * tau2)
+    y1 = parameters["gm1"] * scale * phase_term(parameters["lag1_deg"], s)
+    y2 = parameters["gm2"] * scale * phase_term(parameters["lag2_deg"], s)
     node1 = s * (parameters["c1"] + parameters["cp1"]) + parameters["go1"]
     node2 = s * (parameters["c2"] + parameters["cp2"]) + parameters["go2"] + y2
     return y1 * y2 / (node1 * node2 + y1 * y2)
@@ -78,6 +86,22 @@ def test_pole_at_30_f0_raises_cutoff(ideal, tmp_path):
     assert expected / f0 - 1 == pytest.approx(0.049, abs=0.002)
 
     result = model_run.cutoff_hz(pole, 8, tmp_path)
+    assert abs(result - expected) / f0 < TOLERANCE
+
+
+def test_lead_term_leads_by_its_phase():
+    term = phase_term(-0.6, 2j * math.pi * 1e6)
+    assert math.degrees(math.atan2(term.imag, term.real)) == pytest.approx(0.6, rel=1e-9)
+    assert abs(term) == pytest.approx(1, abs=1e-3)
+
+
+def test_lead_at_30_f0_lowers_cutoff(ideal, tmp_path):
+    lead = dict(ideal, lag1_deg=-math.degrees(math.atan(1 / 30)), lag2_deg=-math.degrees(math.atan(1 / 30)))
+    f0 = natural_hz(ideal)
+    expected = small_signal_cutoff(lead, 8)
+    assert expected / f0 - 1 == pytest.approx(-0.045, abs=0.004)
+
+    result = model_run.cutoff_hz(lead, 8, tmp_path)
     assert abs(result - expected) / f0 < TOLERANCE
 
 
@@ -144,8 +168,13 @@ def test_command_fails_on_bad_file(tmp_path):
 # Icarus runs and output
 
 def test_model_rejection_raises(ideal, tmp_path):
-    with pytest.raises(ModelError, match="lag must lie in 0 to 90 degrees"):
+    with pytest.raises(ModelError, match="lag must lie in -45 to 90 degrees"):
         model_run.cutoff_hz(dict(ideal, lag1_deg=95.0), 8, tmp_path)
+
+
+def test_model_rejects_large_lead(ideal, tmp_path):
+    with pytest.raises(ModelError, match="lag must lie in -45 to 90 degrees"):
+        model_run.cutoff_hz(dict(ideal, lag2_deg=-50.0), 8, tmp_path)
 
 
 def test_code_out_of_range(ideal, tmp_path):
