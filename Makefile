@@ -83,7 +83,7 @@ corners: netlist
 	$(SIM) --out $(OUT)/corners signoff/lpf.toml $(NOMINAL_BENCHES) --corner $(CORNERS) --samples 0 || status=1; \
 	$(SIM) --out $(OUT)/corners_trim signoff/lpf.toml trim --corner $(CORNERS) --samples 0 --at temp=-40,27,125 || status=1; \
 	$(SUMMARY) $(OUT)/corners $(OUT)/corners_trim $(NOMINAL_FIGURES:%=--figure %) || status=1; \
-	if [ $$status -ne 0 ]; then echo "corners: a run or the summary failed, see above"; fi; \
+	if [ $$status -ne 0 ]; then echo "corners: a run failed, a row missed or the summary failed, see above"; fi; \
 	exit $$status
 
 # Run the OTA deck at the three corners, on the schematic because it probes devices
@@ -95,7 +95,7 @@ mc: netlist
 	@status=0; \
 	$(SIM) --out $(OUT)/mc signoff/lpf.toml $(TYPICAL_BENCHES) --corner $(CORNERS) --samples $(SAMPLES) || status=1; \
 	$(SUMMARY) $(OUT)/mc $(TYPICAL_FIGURES:%=--figure %) || status=1; \
-	if [ $$status -ne 0 ]; then echo "mc: a run or the summary failed, see above"; fi; \
+	if [ $$status -ne 0 ]; then echo "mc: a run failed, a row missed or the summary failed, see above"; fi; \
 	exit $$status
 
 # Spread of the reference current, the untrimmed cutoff and the output offset at tt and 27 C
@@ -103,7 +103,7 @@ sigma: netlist
 	@status=0; \
 	$(SIM) --out $(OUT)/sigma signoff/lpf.toml core trim offset --corner tt --samples $(SIGMA_SAMPLES) --at temp=27 || status=1; \
 	$(SUMMARY) $(OUT)/sigma $(SIGMA_FIGURES:%=--figure %) || status=1; \
-	if [ $$status -ne 0 ]; then echo "sigma: a run or the summary failed, see above"; fi; \
+	if [ $$status -ne 0 ]; then echo "sigma: a run failed, a row missed or the summary failed, see above"; fi; \
 	exit $$status
 
 # Terms of the trimmed cutoff's drift at -40, 27 and 125 C, on the schematic core

@@ -22,7 +22,7 @@ Target            Benches                                    Corners    Seeds   
 ``make corners``  core, startup, func, ac, noise, thd, step  all three  none                    ``corners``
 \                 trim at -40, 27 and 125 C                  all three  none                    ``corners_trim``
 ``make mc``       core, startup, ac, noise, thd, trim        all three  ``SAMPLES`` (10)        ``mc``
-``make sigma``    core and trim at 27 C                      tt         ``SIGMA_SAMPLES`` (20)  ``sigma``
+``make sigma``    core, trim and offset at 27 C              tt         ``SIGMA_SAMPLES`` (20)  ``sigma``
 ================  =========================================  =========  ======================  ================
 
 ``JOBS`` sets the cores (8 by default) and ``OUT`` the parent of the folders
@@ -61,27 +61,28 @@ Results
 -------
 
 The figures below come from ``make corners``, ``make mc`` and ``make sigma``
-with ``JOBS=8`` on 2026-12-25, on the schematic OTAs around the extracted
-bias core. The three runs took about 1, 2.5 and 0.5 minutes of wall time on
-eight cores.
+with ``JOBS=6`` on 2026-12-25, on the schematic OTAs around the extracted
+bias core. The three runs took 2.3, 8.8 and 1.2 minutes of wall time.
+``make sigma`` exits non-zero, because the offset row that it runs is
+missed.
 
 Nominal parts (``make corners``):
 
 =================================  ========  ========  ========
 Figure                             tt        ss_cold   ff_hot
 =================================  ========  ========  ========
-Trim code                          9         13        3
-Trimmed cutoff at -40 C (MHz)      0.979     0.965     0.992
-Trimmed cutoff at 27 C (MHz)       0.996     0.978     1.010
-Trimmed cutoff at 125 C (MHz)      0.991     0.939     1.023
-Cutoff at code 8, 27 C (MHz)       0.941     0.710     1.284
-Passband peaking (dB)              0.0020    0.0012    0.0033
-Rejection at 4 MHz (dB)            25.5      30.9      20.1
-THD at 100 mV, 200 kHz (dBc)       -55.2     -50.0     -59.6
-Output noise (uVrms)               162.1     150.0     175.3
-Overshoot (%)                      4.63      4.56      4.72
-Supply current (uA)                43.7      27.0      77.1
-Bias settling, worst (%)           0.0001    0.0027    0.00004
+Trim code                          9         12        4
+Trimmed cutoff at -40 C (MHz)      1.008     0.984     1.002
+Trimmed cutoff at 27 C (MHz)       1.010     0.988     1.003
+Trimmed cutoff at 125 C (MHz)      0.986     0.963     0.981
+Cutoff at code 8, 27 C (MHz)       0.948     0.736     1.266
+Passband peaking (dB)              0         0.0002    0
+Rejection at 4 MHz (dB)            23.7      28.2      19.3
+THD at 100 mV, 200 kHz (dBc)       -49.3     -47.2     -49.7
+Output noise (uVrms)               126.9     108.0     154.1
+Overshoot (%)                      4.26      4.37      4.15
+Supply current (uA)                49.4      43.3      52.1
+Bias settling, worst (%)           0.00002   0.0001    0.00002
 Reference current (uA)             2.28      1.46      3.90
 =================================  ========  ========  ========
 
@@ -90,24 +91,25 @@ Ten mismatch seeds at every corner (``make mc``), least to greatest:
 =================================  ==============  ==============  ==============
 Figure                             tt              ss_cold         ff_hot
 =================================  ==============  ==============  ==============
-Trim code                          8 to 10         13 to 14        2 to 4
-Trimmed cutoff, -40 C (MHz)        0.964 to 1.011  0.951 to 1.038  0.974 to 1.046
-Trimmed cutoff, 27 C (MHz)         0.986 to 1.032  0.969 to 1.035  1.003 to 1.039
-Trimmed cutoff, 125 C (MHz)        0.980 to 1.035  0.931 to 0.973  1.018 to 1.053
-Cutoff at code 8, 27 C (MHz)       0.902 to 1.004  0.676 to 0.764  1.236 to 1.356
-Passband peaking (dB)              0 to 0.012      0 to 0.012      0 to 0.011
-THD (dBc)                          -56.3 to -53.8  -51.8 to -45.9  -60.2 to -58.8
-Output noise (uVrms)               161.0 to 162.6  149.4 to 150.5  173.5 to 175.9
-Supply current (uA)                42.2 to 45.8    25.9 to 28.6    75.0 to 79.7
-Bias settling, worst (%)           0.0001          0.0097          0.00007
+Trim code                          9               12              4
+Trimmed cutoff, -40 C (MHz)        0.998 to 1.048  0.974 to 1.025  0.993 to 1.044
+Trimmed cutoff, 27 C (MHz)         1.004 to 1.039  0.982 to 1.018  0.998 to 1.034
+Trimmed cutoff, 125 C (MHz)        0.981 to 1.005  0.960 to 0.982  0.977 to 1.003
+Cutoff at code 8, 27 C (MHz)       0.942 to 0.976  0.730 to 0.764  1.260 to 1.296
+Passband peaking (dB)              0 to 0.007      0 to 0.016      0 to 0.003
+THD (dBc)                          -50.3 to -48.9  -48.7 to -46.8  -50.6 to -49.4
+Output noise (uVrms)               126.6 to 127.6  107.7 to 109.0  153.7 to 154.8
+Supply current (uA)                48.2 to 51.6    41.9 to 45.6    50.7 to 53.7
+Bias settling, worst (%)           0.0001          0.0005          0.0001
 Reference current (uA)             2.20 to 2.37    1.40 to 1.54    3.79 to 4.00
 =================================  ==============  ==============  ==============
 
-All 90 trimmed cutoffs lie from 0.931 MHz (ss_cold, 125 C, sample 5) to
-1.053 MHz (ff_hot, 125 C, sample 8), inside the 0.9 to 1.1 MHz row and
-inside the 0.92 to 1.08 MHz budget of the cutoff error. Six of them lie
-outside the 5% stretch row: four at ss_cold and two at ff_hot, all at 125 C. No sample reached
-code 0 or code 15.
+All 90 trimmed cutoffs lie from 0.960 MHz (ss_cold, 125 C, sample 9) to
+1.048 MHz (tt, -40 C, sample 3), inside the 0.9 to 1.1 MHz row and the
+0.95 to 1.05 MHz stretch row. Every sample of a corner takes the same code,
+far from code 0 or code 15. The supply current at tt is 49.4 uA on the
+nominal parts against the 50 uA budget, and up to 51.6 uA over the seeds
+(sample 7), which is listed as open.
 
 Spread at tt and 27 C over 20 seeds (``make sigma``):
 
@@ -115,8 +117,10 @@ Spread at tt and 27 C over 20 seeds (``make sigma``):
 Figure                     Mean      Sigma     Sigma/mean
 =========================  ========  ========  ===========
 Reference current (uA)     2.287     0.046     2.01%
-Cutoff at code 8 (MHz)     0.935     0.024     2.54%
+Cutoff at code 8 (MHz)     0.949     0.0091    0.955%
+Output offset (mV)         -0.38     5.99      -
 =========================  ========  ========  ===========
 
-The reference current sits on its 2% budget and the untrimmed cutoff misses
-its 1.5% budget (see the note on the reference spread).
+The reference current sits on its 2% budget, the untrimmed cutoff meets its
+1.5% budget, and the output offset misses its 5 mV budget (see the notes on
+the reference spread and the OTA operating point).

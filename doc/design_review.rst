@@ -6,12 +6,16 @@ specification, the locked limits and the PDK's model parameters before design
 work, and a second reading of the plan added DR-8 and DR-9. Neither reading
 simulated anything. DR-10 to DR-16 came from running the first circuit with
 mismatch, over the supply and with its reference nodes saved, and from a
-reading of the revised plan. The table keeps each finding with its failing
-case, its severity, the fix now in the circuit or the benches, and the test or
-run that covers it. The last column says whether that test or run exists yet
-and, where it has run, what it gave. Figures come from the schematic netlists,
-from the sign-off run (``signoff run signoff/lpf.toml``) or from ``make ota``
-as named.
+reading of the revised plan. DR-17 to DR-28 came from a third reading of the
+signed-off filter and of the plan for the second phase. The table keeps each
+finding with its failing case, its severity, the fix now in the circuit or
+the benches, and the test or run that covers it. The last column says whether that test or run exists yet
+and, where it has run, what it gave. Figures come from the runs named in each row, all made on
+2026-12-25 with the present circuit: the sign-off run (``signoff run
+signoff/lpf.toml``, schematic OTAs with the extracted core) or a make target
+(``make crossings``, ``make mc``, ``make sigma`` and ``make drift``).
+DR-25 to DR-27 concern the drawn OTA, the capacitor array and the power-down
+mode, which are not built yet, and are listed in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -31,10 +35,10 @@ as named.
        135 mV in the worst case. The input_bound row runs at -40, 27 and
        125 C at every corner.
      - The swing bench prints the bound with the pair's gm/Id beside it at
-       every corner and at -40, 27 and 125 C (``make swing``, 2026-12-25).
-       gm/Id is 7.86 at tt and 27 C (196.6 mV) and 12.35 at ff_hot and
-       -40 C, the worst case, where the bound is 124.6 mV against 120 mV
-       (see the note Input bound).
+       every corner and at -40, 27 and 125 C (sign-off run). The degenerated
+       pair widens the linear range by 1 + x, near 2: the bound is 202.9 mV
+       at tt and 27 C and 141.9 mV at ff_hot and -40 C, the worst case,
+       against 120 mV (see the note Input bound).
    * - DR-2
      - A second OTA pole at fp raises the cutoff by about 1.45 f0/fp, +2.9% at
        50 MHz and +7.4% at 20 MHz, while peaking hardly moves. A model built
@@ -73,23 +77,23 @@ as named.
      - Medium
      - The ``startup`` bench judges a supply ramp and a release from the
        zero-current state at full supply against a separate forced-on run.
-     - The ``startup`` bench (exists) reads under 0.001% at every corner in the
+     - The ``startup`` bench reads under 0.001% at every corner in the
        sign-off run. The planted start-up slip (the injector's gate tied to
-       vss) fails settle there, through the released-core transient, which
-       reads 99.999% at tt, while the ramp alone still starts the core.
+       vss) fails settle there through the released-core transient, 99.9998%
+       at ss_cold, while the ramp alone still starts the core.
    * - DR-5
      - The bound goes as 2/(gm/Id) and does not depend on B, and the 27 C
        re-trim restores a halved tail, so those planted OTA slips would go
        unseen.
      - Medium
-     - The planted OTA slip is an input pair drawn at twice the reference
-       device's width per unit current, which raises gm/Id.
-     - ``tests/faults/ota_pair_slip.patch`` doubles the pair's width. On a
-       patched copy the swing bench reads 90.2 to 172.5 mV, and five of the
-       nine points miss 120 mV: every corner at -40 C, and tt and ff_hot at
-       27 C (see the note Input bound). The [[fault]] entry in the sign-off
-       run of 2026-12-25 caught it with the same figures, 90.2 mV at tt and
-       -40 C worst.
+     - The planted OTA slip now halves the pair's degeneration (strips of
+       2.85 um in place of 1.41 um), which narrows the linear range by the
+       change in 1 + x whatever the re-trim does. With the degenerated pair
+       a doubled pair width gave 131.7 mV and is no longer a slip that the
+       row can see.
+     - ``tests/faults/ota_degeneration_slip.patch``. The [[fault]] entry of
+       the sign-off run caught it on input_bound: 99.8 mV at tt and -40 C,
+       three of nine points under 120 mV (see the note Input bound).
    * - DR-6
      - The published 3 MHz case is worked over 0 to 3 MHz. Over the product's
        0 to 10 MHz band the same code gives a 4% higher transadmittance peak.
@@ -104,15 +108,14 @@ as named.
        input, and pfet_01v8 mirror diodes would push OTA2's pair out of
        saturation at 1.02 V.
      - Medium
-     - The pair sits in its own p-well with the body on the common source, the
-       tail is a weak-inversion device, and the mirrors are pfet_01v8_lvt with
-       Vsg of at most 1.1 V.
-     - The ``ota`` deck prints each device's Vds - Vdsat at input common mode
-       0.78, 0.90 and 1.02 V (exists, ``make ota``). At ss_cold and its trimmed
-       code every device is saturated, but the tail keeps 41 mV, only 3 mV
-       above Vdsat, at 0.78 V, and the pair's Vgs is 0.74 V. That part of the
-       fix is not met and is on the pending list. The ``thd`` bench reads
-       -48.5 dBc at ss_cold in the sign-off run.
+     - The pair sits in its own p-well with the bodies on the degeneration's
+       centre tap, the split tails are weak-inversion devices, and the
+       mirrors are pfet_01v8_lvt with cascoded diodes.
+     - ``make crossings``: the tail node is 0.216 V at ss_cold and a 0.78 V
+       input and 0.253 V at ss_hot_high_rc, the tails keep 116 mV or more
+       above 4 UT, and every device keeps 40 mV or more above Vdsat at all
+       eight crossings. The ``thd`` bench reads -47.2 dBc at ss_cold in the
+       sign-off run.
    * - DR-8
      - THD, noise, peaking and overshoot were judged at code 8. At ss_cold the
        trimmed filter needs about 1.3 times the Gm and 1.7 times the current,
@@ -122,11 +125,10 @@ as named.
      - The ``ac``, ``thd``, ``noise`` and ``step`` benches run the same 27 C
        code search as the ``trim`` bench and then simulate the corner at the
        chosen code. Code 8 is kept for the untrimmed cutoff only.
-     - The four benches print the code they ran at (exist). The case held:
-       at ss_cold the trimmed code 14 takes the OTA tail from 82 mV at code 8
-       to 41 mV at a 0.78 V input (``make ota``). The sign-off run judges THD
-       (-48.5 dBc), noise (164.5 uVrms at ff_hot), peaking and overshoot at
-       the trimmed codes.
+     - The four benches print the code they ran at. The sign-off run judges
+       THD (-47.2 dBc at ss_cold), noise (154.1 uVrms at ff_hot), peaking
+       and overshoot at the trimmed codes 9, 12 and 4 of tt, ss_cold and
+       ff_hot.
    * - DR-9
      - No run checks the drawn bias core or puts its extraction into the
        cutoff row, so a layout with a shorted or misrouted trim strip would
@@ -152,9 +154,10 @@ as named.
      - The cutoff rows carry ten samples at every corner and temperature.
        The reference was resized for matching and the trim range set by the
        corners times the mismatch (DR-11, DR-14).
-     - The trim bench in the sign-off run and ``make mc``: all 90 cutoffs lie
-       from 0.931 to 1.053 MHz, inside the 0.92 to 1.08 MHz budget, and no
-       sample reaches code 0 or 15 (codes 8 to 10, 13 to 14, 2 to 4).
+     - The trim bench in the sign-off run: all 90 cutoffs lie from 0.960 to
+       1.048 MHz, inside the 0.95 to 1.05 MHz of the stretch row, and every
+       sample takes code 9, 12 or 4 at tt, ss_cold and ff_hot, far from
+       code 0 or 15.
    * - DR-11
      - The reference current spanned 2.09 to 2.85 uA over 20 seeds at tt
        (sigma 8%), and the untrimmed cutoff had a sigma of 4.8%. M1 and M2
@@ -163,13 +166,11 @@ as named.
      - The NMOS units grew to W = 2.8 um, L = 8 um (with a self-cascode top
        device, DR-12), and the PMOS mirror units to W = 16 um, L = 8 um,
        because the kit's PMOS threshold mismatch is twice the NMOS one. The
-       input pair was not grown (its gate area would load n1 and vout and
-       cost the excess-phase budget).
+       OTA's mirror diodes are cascoded like their outputs since DR-18.
      - ``make sigma`` (20 seeds at tt): reference current sigma 2.01%
-       against 2%, untrimmed cutoff 2.54% against 1.5%. The OTAs' own B = 2
-       mirrors set 2.3% of the cutoff sigma. Both budget lines stay on the
-       pending list (notes on the reference spread and the OTA operating
-       point).
+       against 2%, which stays on the pending list (note on the reference
+       spread), and untrimmed cutoff 0.955% against 1.5%, met since the
+       OTA's mirrors were cascoded and degenerated (DR-18).
    * - DR-12
      - At tt and code 8 the cutoff was 0.965, 0.985 and 1.003 MHz at 1.62,
        1.80 and 1.98 V. M2's drain followed the supply.
@@ -185,14 +186,13 @@ as named.
      - After the trim the cutoff fell 7.3% from 27 to 125 C at ss and 4.0% at
        tt, most of it the resistor's own coefficient.
      - High
-     - The self-cascoded reference with the plain input pair makes Gm over
-       gm1 rise with temperature as fast as R (note on the cutoff drift).
-     - ``make drift`` gives the terms at each corner. Over the samples of
-       ``make mc`` the trimmed cutoff moves -3.6% to +0.9% at -40 C at every
-       corner, -2.4% to +0.7% at 125 C at tt, but -6.9% to -3.3% at ss_cold
-       and up to +2.7% at ff_hot at 125 C, where the OTA runs out of headroom
-       at the high trimmed code. The +2%/-4% budget is missed there and stays
-       on the pending list; the cutoff row holds.
+     - The pair's inversion level against the self-cascoded reference unit
+       makes Gm over gm1 rise with temperature nearly as fast as R (note on
+       the cutoff drift, DR-18).
+     - ``make drift`` prints each term at each corner (note on the cutoff
+       drift). Over the samples of the sign-off run the trimmed cutoff moves
+       -0.81% to +0.94% at -40 C and -3.47% to -2.04% at 125 C from its
+       27 C value, inside +2% and -4% at every corner.
    * - DR-14
      - Sixteen codes of 3.5% cannot cover the corner spread of 1.71 (now
        1.78) times the mismatch, and the linear ladder's coarsest steps sit
@@ -230,3 +230,91 @@ as named.
        1.52 V at worst (code 15, ss at 125 C with low passives). The
        start-up bench settles within 0.01% at every corner, and the
        planted start-up slip still fails settle.
+   * - DR-17
+     - At ss with high passives, 125 C and 1.62 V the output cascodes sat 34
+       to 77 mV below saturation, MC and the tail 13 to 39 mV below, and the
+       trimmed cutoff fell 6.9% from 27 C (0.931 MHz).
+     - High
+     - The OTA was reworked as a degenerated pair with split tails, a
+       trimmed copy of the ladder as Rs and cascoded mirror diodes (note OTA
+       operating point).
+     - ``make crossings``: every device keeps 40 mV or more above Vdsat at
+       all eight crossings and three input levels (least MP3A at
+       ff_cold_low_rc), the DC gain is 45.5 dB or more. The cutoff rows keep
+       every sample inside 0.960 to 1.048 MHz in the sign-off run.
+   * - DR-18
+     - The uncascoded B = 2 mirror ratio ran 0.933 to 1.004 over -40 to
+       125 C, and half of the temperature cancellation came from it.
+     - High
+     - The diode side has its own cascode, the same device at the same
+       current as the outputs', and the cancellation is the pair's
+       inversion level against the reference unit (note on the cutoff
+       drift).
+     - ``make drift`` prints ``mirror_ratio``, ``pair_over_gm1`` and
+       ``degeneration`` on their own lines: the ratio lies within 0.9987 to
+       1.0049 at -40, 27 and 125 C at every corner, and the pair term rises
+       11.2% to 11.4% from 27 to 125 C. ``make crossings`` gives 0.9974 to
+       1.0042.
+   * - DR-19
+     - The OTA schematic had no wire loads and no well diodes.
+     - Medium
+     - ``xschem/lpf_ota.py`` puts 10 fF on each inner net, 2 fF on each
+       strap between strips, and 20 fF and 16 fF of p-well junction on the
+       tap and on ibl. The kit's well diode model does not converge in this
+       circuit, so the junctions are capacitors (``kit_well_diode`` in
+       ``signoff/pending``).
+     - The OTA netlist holds them, and every bench of the sign-off run,
+       the ac and model benches included, ran with them.
+   * - DR-20
+     - Sizing reasons of M1, MP1 (lpf_beta_ref) and MSN (lpf_startup)
+       described an older circuit, and M1T, M2AT to M2DT and MNBT had none.
+     - Medium
+     - Every device carries its present reason, and the 1.014 MHz aim is
+       explained where ``tools/trimmed.py`` sets it.
+     - Read in the schematics and the script. No test.
+   * - DR-21
+     - The idd row came from code 8, while the tt part runs at its trimmed
+       code.
+     - Medium
+     - The start-up bench runs through ``tools/trimmed.py`` at the code of
+       the tt search.
+     - The idd row of the sign-off run: 49.4 uA at tt, code 9, against the
+       50 uA budget and the 80 uA limit.
+   * - DR-22
+     - Pending rows started with 'tool:' for documented behaviour, the
+       datasheet cross-checked the command's own tables, and this table
+       quoted older runs.
+     - Medium
+     - values_netlist_label and run_record are gone, cutoff_5pct is met and
+       needs no row, the datasheet takes the command's table as it is and
+       says that it compared the commit and a clean tree, and this table
+       quotes the runs it names.
+     - ``tests/test_datasheet.py`` and a reading of ``signoff/pending``.
+   * - DR-23
+     - No plain pair meets both the tail's headroom at a 0.78 V input at ss
+       and 125 C and the input bound at ff and -40 C.
+     - High
+     - A wide nfet_01v8_lvt pair (W = 7.5 um, L = 4 um) degenerated by a
+       trimmed copy of the ladder between split tails, x from 0.95 to 1.24.
+     - The tail node is 0.253 V at ss_hot_high_rc and a 0.78 V input
+       (``make crossings``), and the input bound is 141.9 mV at ff_hot and
+       -40 C (sign-off run), 7.5% above the 132 mV aim.
+   * - DR-24
+     - The 50 uA budget cannot hold at code 15.
+     - Medium
+     - The budget stands at the code of the tt search, and the code-15
+       figure is recorded.
+     - 49.4 uA at code 9 in the sign-off run, and the code-15 figure in the
+       note on the trim range.
+   * - DR-28
+     - The output offset had a sigma of 13 mV over 20 seeds at tt, and no
+       row named it.
+     - Medium
+     - A row of the project's own, offset_sigma, at most 5 mV at tt over
+       20 seeds, with each device pair's share in the OTA note. The
+       datasheet gives the offset and the supply rejection.
+     - The offset row of the sign-off run and ``make sigma``: 5.99 mV over
+       the 20 seeds (-10.9 to +9.8 mV). The PMOS mirror units set 59% of
+       the variance, and three attempts to shrink it cost the second pole
+       or the headroom, so the row is open in ``signoff/pending``. Supply
+       rejection -81.6 dB at 1 kHz and -49.7 dB at 1 MHz at tt.

@@ -63,55 +63,48 @@ wire loads in the netlist and the OTAs' input and output capacitance at
 Results
 -------
 
-From ``signoff sim signoff/lpf.toml swing`` on 2026-12-25 at tt, ss_cold and
+From ``signoff run signoff/lpf.toml`` on 2026-12-25 at tt, ss_cold and
 ff_hot, each at -40, 27 and 125 C, schematic OTAs with the extracted core.
-The row input_bound asks for at least 120 mV.
+The row input_bound asks for at least 120 mV, and the design aims at 132 mV
+(10% of margin) at ff_hot and -40 C. gm/Id is that of one input device, not
+the degenerated pair's Gm over its current, which is lower by 1 + x.
 
 ========  ======  ====  ======  =======  ======  ==========
 Corner    Temp    Code  gm/Id   Is (uA)  Vs (V)  Bound (mV)
 ========  ======  ====  ======  =======  ======  ==========
-tt        -40 C   9     10.63   6.30     0.65    144.3
-tt        27 C    9     7.86    8.71     0.60    196.6
-tt        125 C   9     5.68    12.08    0.52    273.9
-ss_cold   -40 C   13    9.00    8.20     0.47    169.1
-ss_cold   27 C    13    6.53    11.50    0.40    234.0
-ss_cold   125 C   13    4.73    15.24    0.31    303.6
-ff_hot    -40 C   3     12.35   4.85     0.65    124.6
-ff_hot    27 C    3     9.35    6.55     0.65    165.6
-ff_hot    125 C   3     6.94    8.99     0.64    224.7
+tt        -40 C   9     19.93   7.10     0.65    151.8
+tt        27 C    9     15.58   9.57     0.64    202.9
+tt        125 C   9     11.90   12.95    0.56    279.1
+ss_cold   -40 C   12    19.14   8.27     0.51    161.0
+ss_cold   27 C    12    14.71   11.30    0.45    218.0
+ss_cold   125 C   12    11.03   15.53    0.36    304.8
+ff_hot    -40 C   4     20.90   5.81     0.65    141.9
+ff_hot    27 C    4     16.67   7.68     0.65    186.1
+ff_hot    125 C   4     12.95   10.26    0.63    252.7
 ========  ======  ====  ======  =======  ======  ==========
 
-The saturation current binds at eight of the nine points (is1/y1), and there
-the least current is the one sourced at a 0.78 V common mode. Each such bound
-lies within 3% of the budget's 1.57/(gm/Id). The worst case is ff_hot at
--40 C, where low MIM capacitance and the cold pair give gm/Id 12.3 and
-124.6 mV. The pair switches fully at 0.26 V of differential input there and
-at up to 0.57 V at ss_cold and 125 C.
+The saturation current binds at all nine points (is1/y1). The worst case is
+ff_hot at -40 C, 141.9 mV, 18% above the row and 7.5% above the 132 mV aim.
+There the low MIM capacitance sets the lowest trimmed current and the cold
+pair its highest gm/Id, and the degeneration by 1 + x, near 2, is what keeps the
+bound up.
 
-At ss_cold and 125 C the output swing binds (vs1/h1). It is 0.31 V there,
-short of the 0.4 V budget at 1.62 V, and the miss is listed as open. The
-current at that point goes on rising past full switching (15.2 uA at full
-switching and 17.1 uA at 0.8 V of drive, from a run of the deck by hand),
-because the tail sits below its
-saturation voltage and the tail node rises with the input.
+The output swing Vs is 0.36 V at ss_cold and 125 C and 0.45 V at ss_cold and
+27 C, against the 0.4 V budget at 1.62 V (architecture, Budgets). It does
+not bind there, because the bound at that point is 304.8 mV, but the miss at
+125 C is listed as open.
 
 Planted OTA slip
 ----------------
 
-``tests/faults/ota_pair_slip.patch`` draws the input pair at twice its width
-for the same tail current, which raises gm/Id. The re-trim then lowers the
-bias current to bring Gm back, so the bound falls further. The swing bench
-on a patched copy (``signoff sim signoff/lpf.toml swing`` at every corner and
-temperature, 2026-12-25) read the following.
+``tests/faults/ota_degeneration_slip.patch`` draws the degeneration strips
+at 2.85 um in place of 1.41 um, in the schematic and in the script that
+writes it, so each half of Rs is a quarter of the reference ladder instead
+of a half. x falls to about half, and the linear range shrinks with 1 + x.
+The [[fault]] entry of the sign-off run of 2026-12-25 caught it on the
+input_bound row: 9 values from 99.8 to 177.1 mV, and the three points at
+-40 C (99.8 mV at tt the worst) below 120 mV.
 
-========  ====  ==========  ==========  ==========
-Corner    Code  -40 C (mV)  27 C (mV)   125 C (mV)
-========  ====  ==========  ==========  ==========
-tt        3     90.2        116.1       151.6
-ss_cold   8     97.7        128.6       172.5
-ff_hot    0     90.2        115.7       151.3
-========  ====  ==========  ==========  ==========
-
-Five of the nine points catch the slip: every corner at -40 C, and tt and
-ff_hot at 27 C. At ff_hot the search also ends at code 0. The [[fault]]
-entry reruns the row at every corner and temperature in the sign-off run.
+An input pair of twice the width, the slip used with the plain pair, is no
+longer caught. With the degeneration the bound depends on 1 + x more than
+on the pair's gm/Id, and the doubled pair gave 131.7 mV.

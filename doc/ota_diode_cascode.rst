@@ -24,6 +24,12 @@ to raise Vsg moved the single pole of Gm's phase at tt to 33 to 42 MHz.
 Fix
 ---
 
-None. The diodes stay uncascoded and the mirrors' Vsd is held apart from
-the supply by the bias branch instead (see the note on the supply
-sensitivity).
+The degenerated OTA (see the note OTA operating point) cascodes the diodes
+after all. Its units are W = 3 um, L = 2 um, which keeps the diode's Vsg
+0.19 V above Vdsat at ff and 125 C, and every cascode, the diodes' included,
+is the same W = 50 um, L = 1.25 um device at the same current, so it needs
+little Vsg of its own. The MOS lead capacitors on the pair's sources win back
+the phase that the larger mirror nodes cost. In ``make crossings`` of
+2026-12-25 the diode cascodes MP1C and MP2C keep 44.8 mV or more above Vdsat
+(ff_hot_low_supply), and the mirror ratio stays within 0.26% of B at every
+crossing.

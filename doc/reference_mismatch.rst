@@ -19,21 +19,25 @@ stay. With the self-cascoded NMOS units the output current sigma is 2.2% and
 the untrimmed cutoff sigma 3.0% at tt over 20 seeds. What remains of the
 cutoff spread comes mostly from the OTAs' own mirrors.
 
-With the OTA as it now stands, ``make sigma`` (20 fixed seeds at tt and
-27 C, 2026-12-25, schematic OTAs and extracted core) gives:
+With the degenerated OTA, ``make sigma`` (20 fixed seeds at tt and 27 C,
+2026-12-25, schematic OTAs and extracted core) gives:
 
 =========================================  ==============  ======
 Figure                                     sigma / mean    Budget
 =========================================  ==============  ======
 Reference current (ib1 / 2, core deck)     2.01%           2%
-Untrimmed cutoff at code 8 (trim bench)    2.54%           1.5%
+Untrimmed cutoff at code 8 (trim bench)    0.955%          1.5%
+Output offset (offset bench), sigma        5.99 mV         5 mV
 =========================================  ==============  ======
 
 The reference current sits on its budget line, and a larger NMOS unit
 (W = 3.5 um, L = 10 um) or larger PMOS units (W = 20 um, L = 10 um) did not
 lower it within the scatter of 20 seeds, so what is left is spread over the
-mirror cascodes and the output mirrors. The untrimmed cutoff misses its
-budget. The OTAs' B = 2 mirrors set 2.3% of it, and the OTA operating point
-note gives the cost of cutting that share. The trim removes this spread at
-27 C: the range covers every sample of the cutoff row without reaching code
-0 or 15 (see the note on the trim range).
+mirror cascodes and the output mirrors. The item stays open. The untrimmed
+cutoff now meets its budget with 36% in hand. Its sigma fell from 2.54%
+with the plain-pair OTA. The OTA's mirror units are larger than before
+(W = 3 um, L = 2 um) and see equal Vsd on both sides, and with x near 1 an
+error in the pair's own gm moves Gm by only half as much. The share of each
+change was not measured. The
+output offset misses its budget, and the OTA note gives each device pair's
+share and the attempts.

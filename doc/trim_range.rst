@@ -30,49 +30,52 @@ schematic OTAs and extracted core) the codes chosen at 27 C are:
 ========  =========  ==============
 Corner    Codes      Codes in hand
 ========  =========  ==============
-tt        8 to 10    
-ss_cold   13 to 14   15
-ff_hot    2 to 4     0 and 1
+tt        9          10 to 15
+ss_cold   12         13 to 15
+ff_hot    4          0 to 3
 ========  =========  ==============
 
-No sample stops at code 0 or 15.
+Every sample of a corner takes the same code, and no sample comes near code
+0 or 15.
 
 Step at every code
 ------------------
 
-The cutoff moves as R to the power -0.86, and the resistance is linear in
-the code, so the steps grow from the low codes to the high ones. The table
+The cutoff moves as R to the power -1.1, because the pair's degeneration is
+a copy of the same ladder and follows the code too, and the resistance is
+linear in the code, so the steps grow from the low codes to the high ones. The table
 gives the cutoff at 27 C and 1.8 V at every code and the step to the next
-code. It comes from ``make steps`` (the ``steps`` bench, ``benches/ac.sp``
-at a fixed code) on 2026-12-25, schematic OTAs and extracted core.
+code. It comes from ``make steps JOBS=6`` (the ``steps`` bench,
+``benches/ac.sp`` at a fixed code) on 2026-12-25, schematic OTAs and
+extracted core. The range from code 0 to 15 is 2.69 in cutoff.
 
 ====  ==============  ==========  ==============  ==========  ==============  ==========
 Code  tt (MHz)        Step (%)    ss_cold (MHz)   Step (%)    ff_hot (MHz)    Step (%)
 ====  ==============  ==========  ==============  ==========  ==============  ==========
-0     0.657           3.9         0.500           3.8         0.893           3.8
-1     0.683           4.1         0.520           4.1         0.927           4.0
-2     0.711           4.2         0.541           4.2         0.964           4.2
-3     0.740           4.4         0.564           4.4         1.005           4.4
-4     0.773           4.6         0.588           4.6         1.049           4.6
-5     0.809           4.9         0.616           4.9         1.097           4.9
-6     0.849           5.1         0.646           5.1         1.151           5.1
-7     0.892           5.5         0.679           5.5         1.210           5.5
-8     0.942           5.8         0.716           5.8         1.277           5.7
-9     0.996           6.2         0.758           6.2         1.350           6.2
-10    1.057           6.6         0.804           6.6         1.433           6.5
-11    1.127           7.1         0.857           7.1         1.527           7.1
-12    1.207           7.5         0.918           7.6         1.635           7.4
-13    1.298           8.0         0.988           8.0         1.756           7.7
-14    1.402           7.7         1.067           7.8         1.891           6.8
-15    1.511                       1.150                       2.020
+0     0.618           4.4         0.481           4.5         0.827           4.4
+1     0.645           4.9         0.502           4.8         0.863           4.8
+2     0.677           4.8         0.527           4.8         0.905           4.8
+3     0.709           5.6         0.552           5.6         0.948           5.6
+4     0.749           5.3         0.583           5.4         1.001           5.3
+5     0.789           5.8         0.614           5.9         1.054           5.8
+6     0.835           5.9         0.650           5.9         1.115           5.8
+7     0.884           7.2         0.689           7.2         1.179           7.1
+8     0.948           6.6         0.739           6.7         1.263           6.5
+9     1.011           7.3         0.788           7.4         1.346           7.2
+10    1.085           7.5         0.847           7.6         1.442           7.4
+11    1.166           8.7         0.912           8.8         1.549           8.5
+12    1.268           8.7         0.992           8.8         1.681           8.4
+13    1.377           9.7         1.079           9.9         1.823           9.5
+14    1.511           10.2        1.185           10.4        1.996           9.9
+15    1.665                       1.308                       2.194
 ====  ==============  ==========  ==============  ==========  ==============  ==========
 
 The step of about 3.5% that the specification describes is not reached.
 Sixteen codes must cover 1.95 or more with a code in hand, which asks for
 steps of 5.3% on average, and sixteen steps of 3.5% would span only 1.68,
 less than the corner spread alone. The linear ladder makes its coarsest steps
-(7.1% to 8.0%) at codes 11 to 14, where every ss_cold sample sits, so the
-search can leave an ss_cold part up to 4% from its target at 27 C.
+(8.4% to 10.4%) at codes 11 to 14, where the parts with high passives sit,
+so the search can leave such a part up to 4.4% from its target at 27 C.
 
 A graded ladder was worked out on paper: a second set of segments that only
 the low codes keep in the string, bypassed with bit 3, evens the steps to
@@ -86,35 +89,59 @@ Range at the passive extremes
 
 ``make range`` repeats the 16-code sweep at ss_cold (high res and cap) and
 ff_hot (low res and cap), each at 27 and 125 C and at 1.8 V. The table comes
-from its run on 2026-12-25, schematic OTAs and extracted core.
+from its run with ``JOBS=6`` on 2026-12-25, schematic OTAs and extracted
+core.
 
 ====  ===============  ================  ===============  ================
 Code  ss_cold, 27 C    ss_cold, 125 C    ff_hot, 27 C     ff_hot, 125 C
       (MHz)            (MHz)             (MHz)            (MHz)
 ====  ===============  ================  ===============  ================
-0     0.500            0.506             0.893            0.910
-1     0.520            0.525             0.927            0.943
-2     0.541            0.545             0.964            0.979
-3     0.564            0.567             1.005            1.018
-4     0.588            0.592             1.049            1.061
-5     0.616            0.618             1.097            1.107
-6     0.646            0.646             1.151            1.158
-7     0.679            0.678             1.210            1.214
-8     0.716            0.714             1.277            1.277
-9     0.758            0.753             1.350            1.346
-10    0.804            0.798             1.433            1.423
-11    0.857            0.847             1.527            1.505
-12    0.918            0.901             1.635            1.587
-13    0.988            0.955             1.756            1.655
-14    1.067            1.001             1.891            1.706
-15    1.150            1.038             2.020            1.743
+0     0.481            0.470             0.827            0.810
+1     0.502            0.491             0.863            0.845
+2     0.527            0.515             0.905            0.886
+3     0.552            0.540             0.948            0.927
+4     0.583            0.571             1.001            0.979
+5     0.614            0.601             1.054            1.030
+6     0.650            0.637             1.115            1.088
+7     0.689            0.674             1.179            1.150
+8     0.739            0.723             1.263            1.233
+9     0.788            0.771             1.346            1.310
+10    0.847            0.828             1.442            1.403
+11    0.912            0.890             1.549            1.501
+12    0.992            0.967             1.681            1.626
+13    1.079            1.051             1.823            1.756
+14    1.185            1.151             1.996            1.913
+15    1.308            1.267             2.194            2.082
 ====  ===============  ================  ===============  ================
 
 The 1.014 MHz aim lies inside the range at both extremes and both
-temperatures. At ss_cold and 125 C only code 15 lies above it, and the top
-steps shrink to 4.6% and 3.7%, because the OTA runs short of headroom at
-the high codes when hot (see the note on the cutoff drift). The search runs
-at 27 C, where ss_cold parts take codes 13 and 14 and keep one code in hand.
+temperatures, with codes 13 to 15 above it at ss_cold and 125 C. From 27 to
+125 C every code falls by 2.0% to 3.1% at ss_cold and by 2.1% to 5.1% at
+ff_hot, so the steps keep their size when hot and the degenerated OTA no
+longer runs short of headroom at the high codes.
+
+Supply current at the trimmed code and at code 15
+-------------------------------------------------
+
+The supply budget of 50 uA stands at the code that the tt search picks, and
+the idd row of the specification (80 uA) is taken there. The ``startup_code``
+bench runs the start-up deck at a fixed code. From ``signoff sim
+signoff/lpf.toml startup_code --corner tt --at code=9,15`` on 2026-12-25
+(schematic OTAs, extracted core):
+
+=======================  ===============  ============
+Code at tt, 27 C, 1.8 V  Supply current   Budget
+=======================  ===============  ============
+9 (the tt search)        49.4 uA          50 uA
+15                       116.2 uA         recorded
+=======================  ===============  ============
+
+At code 15 the reference current is 2.6 times that at code 8 (11.7 to
+12.4 uA of ib1 against 4.4 to 4.7 uA over the 20 seeds of ``make sigma``),
+because Gm must rise 1.65 times and the pair runs in moderate inversion,
+where current rises faster than gm. Code 15 is only reached by a part whose
+passives sit far above their typical values, and the idd row judges the
+code that the part is trimmed to.
 
 Switches
 --------
