@@ -17,13 +17,13 @@ xcore vdd 0 trim0 trim1 trim2 trim3 ib1 ib2 lpf_bias_core
 
 * OTA1 on ib1 and OTA2 on ib2, each driven differentially about its common
 * mode, with its output held by a source that reads the output current
-vcm1 cm1 0 0.9
+vcm1 cm1 0 dc 0.9 ac 0
 vinp1 inp1 cm1 dc 0 ac 0.5
 vinn1 cm1 inn1 dc 0 ac 0.5
 vout1 out1 0 dc 0.9 ac 0
 xota1 vdd 0 ib1 inp1 inn1 out1 trim0 trim1 trim2 trim3 lpf_ota
 
-vcm2 cm2 0 0.9
+vcm2 cm2 0 dc 0.9 ac 0
 vinp2 inp2 cm2 dc 0 ac 0.5
 vinn2 cm2 inn2 dc 0 ac 0.5
 vout2 out2 0 dc 0.9 ac 0
@@ -67,6 +67,27 @@ let gm_now = mag(i(vout1))
 echo "gm1meg_xota1 = $&gm_now"
 let gm_now = mag(i(vout2))
 echo "gm1meg_xota2 = $&gm_now"
+
+* Common-mode Gm at 1 MHz, both inputs moving together. The current through
+* the pair's source capacitance reaches both drains, and the output keeps the
+* part that the inverting side's extra mirror delays.
+alter vinp1 ac = 0
+alter vinn1 ac = 0
+alter vinp2 ac = 0
+alter vinn2 ac = 0
+alter vcm1 ac = 1
+alter vcm2 ac = 1
+ac lin 1 1meg 1meg
+let gcm_now = mag(i(vout1))
+echo "gcm_xota1 = $&gcm_now"
+let gcm_phase = ph(i(vout1))*180/pi
+echo "gcm_deg_xota1 = $&gcm_phase"
+let gcm_now = mag(i(vout2))
+echo "gcm_xota2 = $&gcm_now"
+let gcm_phase = ph(i(vout2))*180/pi
+echo "gcm_deg_xota2 = $&gcm_phase"
+alter vcm1 ac = 0
+alter vcm2 ac = 0
 
 * Capacitance of each input with the other input and the output at AC ground
 alter vinn1 ac = 0

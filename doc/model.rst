@@ -4,8 +4,8 @@ Real-number model
 ``model/lpf_model.sv`` is a real-number SystemVerilog model of the filter's
 two integrators. It runs in Icarus Verilog (``iverilog -g2012``) and carries
 what moves the cutoff in the transistor filter: each OTA's Gm and its excess
-phase at 1 MHz, its output conductance, its current and swing limits, and
-the parasitic capacitance on both nodes. Its 4-bit trim input follows the
+phase at 1 MHz, its common-mode Gm, its output conductance, its current and
+swing limits, and the parasitic capacitance on both nodes. Its 4-bit trim input follows the
 same ladder law as the bias core, so the model answers at every code. The
 model row of the specification compares its cutoff with the transistor
 filter's at the same corner and code.
@@ -38,8 +38,11 @@ k, with vd its input difference:
 
     p_k        = Is_k * tanh(Gm_k * vd / Is_k)
     tau_k di_k/dt = p_k - i_k,            tau_k = tan(lag_k) / (2*pi * 1 MHz)
-    (c1 + cp1) dn1/dt  = i_1 - go1 * (n1 - vcm)
-    (c2 + cp2) dvout/dt = i_2 - go2 * (vout - vcm)
+    vc_k       = (inp_k + inn_k)/2 - vcm
+    t_k da_k/dt = vc_k - a_k,   t_k db_k/dt = a_k - b_k
+    m_k        = g_k * (vc_k - 2*a_k + b_k)
+    (c1 + cp1) dn1/dt  = i_1 + m_1 - go1 * (n1 - vcm)
+    (c2 + cp2) dvout/dt = i_2 + m_2 - go2 * (vout - vcm)
 
 The tanh limit has a small-signal slope of exactly Gm and saturates at plus
 or minus Is, so a small signal sees the plain Gm and a large one the OTA's
@@ -48,6 +51,17 @@ poles do in the OTA, and its time constant gives exactly the measured phase
 lag at 1 MHz. With a lag of zero the current follows p_k at once. Each node
 is held inside vcm plus or minus Vs of the OTA that drives it: a step that
 would carry it past the limit stops it there.
+
+The common-mode term m_k holds the current that the input common mode
+vc_k drives into the output. The pair's source nodes follow the common mode,
+and the current through their capacitance (mostly the lead capacitors MCD1
+and MCD2) reaches both drains. The output keeps the part that the inverting
+side's extra mirror delays, which grows as f^2 at first. Two low-pass
+sections of time constant t_k give m_k = g_k (s t_k)^2/(1 + s t_k)^2 times
+vc_k, whose phase at 1 MHz is 180 - 2 atan(2*pi * 1 MHz * t_k). The model
+sets t_k from the measured phase gcm_deg_k and g_k from the measured
+magnitude gcm_k, so the term matches the OTA exactly at 1 MHz. A gcm of zero
+turns it off.
 
 Both Gm follow the trim code through the reference resistor:
 
@@ -64,10 +78,15 @@ In small signal the model is
 .. code-block:: text
 
     Y_k(s) = Gm_k / (1 + s*tau_k)
-    H(s)   = Y1*Y2 / ((s*(c1 + cp1) + go1) * (s*(c2 + cp2) + go2 + Y2) + Y1*Y2)
+    M_k(s) = g_k * (s*t_k)^2 / (1 + s*t_k)^2
+    N1(s)  = s*(c1 + cp1) + go1
+    N2(s)  = s*(c2 + cp2) + go2 + Y2 - M2/2
+    H(s)   = (Y1 + M1/2) * (Y2 + M2/2) / (N1 * N2 + (Y1 - M1/2) * (Y2 + M2/2))
 
 which reduces to the Butterworth response of the architecture with no lag,
-no go and no parasitics.
+no common-mode Gm, no go and no parasitics. A lead (a negative lag) is held
+as a zero over a pole at 50 MHz, placed so that Y_k leads by that phase at
+1 MHz.
 
 Parameters
 ----------
@@ -89,20 +108,27 @@ c1          F      capacitor on n1                                       8e-12
 c2          F      capacitor on vout, with the 1 pF load                 4e-12
 cp1         F      parasitic capacitance on n1                           1.5e-13
 cp2         F      parasitic capacitance on vout                         2.5e-13
-gm1, gm2    A/V    low-frequency Gm of OTA1 and OTA2 at code_ref         3.55e-5
+gm1, gm2    A/V    Gm of OTA1 and OTA2 at code_ref                       3.55e-5
 lag1_deg,   deg    phase lag of Gm at 1 MHz, positive for a lag           1.1
 lag2_deg
 go1, go2    S      output conductance to vcm                             3.0e-7
 is1, is2    A      largest output current                                8.8e-6
 vs1, vs2    V      largest swing of the driven node about vcm            0.45
+gcm1, gcm2  A/V    magnitude of the common-mode Gm at 1 MHz              0
+gcm1_deg,   deg    phase of the common-mode Gm at 1 MHz, 90 to 180        160
+gcm2_deg
 ==========  =====  ====================================================  ============
+
+The design values hold no common-mode Gm, as the plain pair had none worth
+modelling. A measured set brings its own.
 
 A parameter file is a JSON object with exactly these keys in SI units. A
 missing or unknown key, a value that is not a number, and a value that is
 not finite (NaN, Infinity) are refused with an error that names the key.
 The model itself stops with an error for a code_ref outside 0 to 15, a
 ladder that is not positive at every code, a non-positive capacitance, Gm,
-Is or Vs, a negative go, and a lag outside 0 to 90 degrees.
+Is or Vs, a negative go, a lag outside -45 to 90 degrees, a negative gcm,
+and a non-zero gcm whose phase lies outside 90 to 180 degrees.
 
 Parameters from the transistor sweeps
 -------------------------------------
@@ -111,10 +137,16 @@ The model row's bench (``tools/model_bench.py``) measures every parameter on
 the transistor circuit of the corner. It first runs the 27 C trim search and
 passes the code it picks as code_ref, then takes the parameters as follows:
 
-* gm from the OTA deck (``benches/ota_limits.sp``) as the real part of Gm at
-  10 kHz with the output at AC ground, and lag as the phase of Gm at 1 MHz.
-  The model's Gm at 1 MHz is gm times cos(lag), which differs from gm by
-  0.02% at a lag of 1.2 degrees.
+* gm from the OTA deck (``benches/ota_limits.sp``) as the magnitude of Gm at
+  1 MHz with the output at AC ground, and lag as its phase there. The lead
+  capacitors lift Gm by about 0.8% between 10 kHz and 1 MHz, and the model
+  must be right at the cutoff. The model's Gm at 1 MHz is gm times cos(lag)
+  for a lag, which differs from gm by 0.02% at 1.2 degrees, and within
+  1e-4 of gm for a lead.
+* gcm and gcm_deg from the same deck, as the magnitude and phase of the
+  output current at 1 MHz with both inputs driven together by 1 V and the
+  output at AC ground. The bench refuses a phase outside 90 to 180 degrees
+  and a gcm of 20% of Gm or more.
 * go from the same deck, as the output conductance.
 * Is as the least switched output current over the input common modes
   0.78, 0.90 and 1.02 V in both directions, where the off device of the
@@ -126,8 +158,8 @@ passes the code it picks as code_ref, then takes the parameters as follows:
   capacitors on n1, OTA1's output capacitance and OTA2's non-inverting input
   capacitance. cp2 adds the plain capacitors on vout, OTA2's output and
   inverting input capacitance and OTA1's inverting input capacitance.
-* exponent from the Gm at code_ref and at a code four codes away, averaged
-  over both OTAs, and r_fixed and r_lsb from the ladder's generator
+* exponent from the 1 MHz Gm at code_ref and at a code four codes away,
+  averaged over both OTAs, and r_fixed and r_lsb from the ladder's generator
   (``xschem/lpf_rtrim.py``).
 
 The bench writes the parameters to ``model_parameters.json`` in its run
@@ -136,11 +168,13 @@ folder and calls ``cutoff_hz()`` from ``tools/model_run.py``.
 Integration
 -----------
 
-The model integrates its four states (n1, vout and the two lagged currents)
-with the classical fourth-order Runge-Kutta method at a fixed step. The step
-is 5 ns, or the shorter lag's time constant when that is shorter (3.06 ns at
-a lag of 1.1 degrees), which keeps the lag inside the method's stable
-region. Below 1.8 degrees the step follows the lag, so a run at a lag of
+The model integrates its eight states (n1, vout, the two lagged currents and
+the two low-pass sections of each OTA's common mode) with the classical
+fourth-order Runge-Kutta method at a fixed step. The step is 5 ns, or the
+shortest lag or common-mode time constant when that is shorter (3.06 ns at
+a lag of 1.1 degrees), which keeps every state inside the method's stable
+region. The common-mode time constant is about 26 ns at tt, so it does not
+set the step. Below 1.8 degrees the step follows the lag, so a run at a lag of
 0.1 degree takes about 11 times as long as one at 1.1 degrees. The input is
 held over each step, which lowers the gain at 1 MHz by about 4e-5
 at 5 ns. The Runge-Kutta error itself is far smaller.
@@ -197,7 +231,10 @@ Ideal, Gm doubled               1.997577 MHz    1.997214 MHz    -0.018%
 
 The ratio of code 15 to code 0 is (25/10)^0.9 by the ladder law, and the
 doubled Gm doubles the cutoff, so a factor of 2 or a code law that runs the
-wrong way fails. The tests also refuse a missing, unknown, non-numeric and
+wrong way fails. A common-mode Gm of 5% of Gm at 160 degrees in both OTAs
+takes 6.5% off the ideal cutoff, and the model must follow its equations
+there within the same 0.2%, so a common-mode term of the wrong sign or
+twice its size fails too. The tests also refuse a missing, unknown, non-numeric and
 non-finite key, a file that is not JSON, a missing file, a lag that the
 model rejects, and bench output with a missing, repeated or garbled cutoff.
 Run them with ``python3 -m pytest tests/test_model.py``.
@@ -240,16 +277,21 @@ the reset code to 7. Applied to a copy of the project, it gives
 Agreement with the transistors
 ------------------------------
 
-``make model`` runs the model bench at the three corners. On 2026-12-25, on
-schematic OTAs with the extracted core, it gave the following.
+``make model`` runs the model bench at the three corners. On schematic OTAs
+with the extracted core, it gives the following.
 
-========  ====  =======  =========  ===========  ===========  =========
-Corner    Code  Lag      Exponent   Transistors  Model        Error
-========  ====  =======  =========  ===========  ===========  =========
-tt        9     0.86 deg 0.927      0.99563 MHz  0.99684 MHz  +0.12%
-ss_cold   13    0.72 deg 0.941      0.96457 MHz  0.96620 MHz  +0.17%
-ff_hot    3     1.07 deg 0.877      1.0233 MHz   1.0252 MHz   +0.19%
-========  ====  =======  =========  ===========  ===========  =========
+========  ====  ========  ===================  =========  ===========  ===========  =========
+Corner    Code  Lag       Common-mode Gm       Exponent   Transistors  Model        Error
+========  ====  ========  ===================  =========  ===========  ===========  =========
+tt        9     -0.13 deg 0.49 uA/V, 161 deg   1.078      1.0104 MHz   1.0100 MHz   -0.03%
+ss_cold   12    0.08 deg  0.46 uA/V, 162 deg   1.093      0.98385 MHz  0.98514 MHz  +0.13%
+ff_hot    4     -0.18 deg 0.57 uA/V, 160 deg   1.072      0.98121 MHz  0.98083 MHz  -0.04%
+========  ====  ========  ===================  =========  ===========  ===========  =========
+
+Without the common-mode term, and with Gm taken at 10 kHz, the model read
+1.1% above the transistors at every corner. The common-mode Gm alone takes
+1.8% off the cutoff at tt, and the rise of Gm from 10 kHz to 1 MHz puts
+0.9% back.
 
 The model_agreement row allows 3%.
 

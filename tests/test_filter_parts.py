@@ -6,9 +6,9 @@ from pathlib import Path
 
 import pytest
 
-from filter_parts import (node_capacitors, read_swing, saturation_current, saturation_voltage,
-                          spice_number, switch_tables, switched_current)
-from trimmed import TrimError
+from filter_parts import (check_common_mode, node_capacitors, read_swing, saturation_current, saturation_voltage,
+                          small_signal, spice_number, switch_tables, switched_current)
+from trimmed import TrimError, figures
 
 CASES = Path(__file__).parent / "cases" / "parts"
 
@@ -175,3 +175,47 @@ def test_capacitors_on_each_node():
 def test_bad_capacitor_line_fails(case):
     with pytest.raises(TrimError):
         node_capacitors((CASES / case).read_text(), ("n1",))
+
+
+# Small-signal figures
+
+LIMITS_LOG = """gmid_xota1 = 15.5847
+gm_xota1 = 3.69101E-05
+lag_deg_xota1 = -0.128575
+gm1meg_xota1 = 3.72119E-05
+gcm_xota1 = 4.92045E-07
+gcm_deg_xota1 = 161.156
+cinp_xota1 = 5.706E-14
+cinn_xota1 = 5.69168E-14
+go_xota1 = 3.50206E-08
+cout_xota1 = 3.9855E-14
+"""
+
+
+def limits_values(text):
+    return {name: float(value) for name, value in figures(text)}
+
+
+def test_small_signal_figures_of_one_ota():
+    entry = small_signal(limits_values(LIMITS_LOG), "xota1", "limits")
+    assert entry["gm1meg"] == pytest.approx(37.2119e-6, rel=1e-9)
+    assert entry["gcm"] == pytest.approx(0.492045e-6, rel=1e-9)
+    assert entry["gcm_deg"] == pytest.approx(161.156, rel=1e-9)
+    assert entry["lag_deg"] < 0
+
+
+@pytest.mark.parametrize("edit, message", [
+    (("gcm_deg_xota1 = 161.156\n", ""), "gcm_deg_xota1 was not printed"),
+    (("gcm_xota1 = 4.92045E-07", "gcm_xota1 = 4.92045E-07x"), "gcm_xota1 was not printed"),
+    (("gcm_xota1 = 4.92045E-07", "gcm_xota1 = 0"), "gcm of xota1 is 0, not positive"),
+    (("gcm_deg_xota1 = 161.156", "gcm_deg_xota1 = -18.844"), "outside 90 to 180"),
+])
+def test_bad_small_signal_figures_fail(edit, message):
+    with pytest.raises(TrimError, match=message):
+        small_signal(limits_values(LIMITS_LOG.replace(*edit)), "xota1", "limits")
+
+
+def test_common_mode_gm_near_gm_fails():
+    check_common_mode(0.1 * 37e-6, 160.0, 37e-6, "limits")
+    with pytest.raises(TrimError, match="above 20%"):
+        check_common_mode(0.5 * 37e-6, 160.0, 37e-6, "limits")

@@ -33,15 +33,28 @@ def phase_term(lag_deg, s):
     return (1 + s * zero) / (1 + s * pole)
 
 
+def common_mode_term(gcm, phase_deg, s):
+    """Return the common-mode Gm, gcm_hf (s t)^2/(1 + s t)^2 with magnitude gcm and the phase at 1 MHz."""
+    if gcm == 0:
+        return 0
+    ratio = math.tan(math.radians(180 - phase_deg) / 2)
+    constant = ratio / (2 * math.pi * 1e6)
+    return gcm * (1 + ratio**2) / ratio**2 * (s * constant) ** 2 / (1 + s * constant) ** 2
+
+
 def small_signal_gain(parameters, code, frequency):
-    """Return H(j*2*pi*f) of the two integrators with lag, go and parasitics."""
+    """Return H(j*2*pi*f) of the two integrators with lag, common mode, go and parasitics."""
     scale = (ladder(parameters, parameters["code_ref"]) / ladder(parameters, code)) ** parameters["exponent"]
     s = 2j * math.pi * frequency
     y1 = parameters["gm1"] * scale * phase_term(parameters["lag1_deg"], s)
     y2 = parameters["gm2"] * scale * phase_term(parameters["lag2_deg"], s)
+    mode1 = common_mode_term(parameters["gcm1"], parameters["gcm1_deg"], s)
+    mode2 = common_mode_term(parameters["gcm2"], parameters["gcm2_deg"], s)
+
+    # Each OTA drives y (inp - inn) + mode (inp + inn)/2, and OTA2's inn is vout
     node1 = s * (parameters["c1"] + parameters["cp1"]) + parameters["go1"]
-    node2 = s * (parameters["c2"] + parameters["cp2"]) + parameters["go2"] + y2
-    return y1 * y2 / (node1 * node2 + y1 * y2)
+    node2 = s * (parameters["c2"] + parameters["cp2"]) + parameters["go2"] + y2 - mode2 / 2
+    return (y1 + mode1 / 2) * (y2 + mode2 / 2) / (node1 * node2 + (y1 - mode1 / 2) * (y2 + mode2 / 2))
 
 
 def small_signal_cutoff(parameters, code):
@@ -103,6 +116,31 @@ def test_lead_at_30_f0_lowers_cutoff(ideal, tmp_path):
 
     result = model_run.cutoff_hz(lead, 8, tmp_path)
     assert abs(result - expected) / f0 < TOLERANCE
+
+
+def test_common_mode_term_has_its_phasor():
+    term = common_mode_term(2e-6, 160.0, 2j * math.pi * 1e6)
+    assert abs(term) == pytest.approx(2e-6, rel=1e-9)
+    assert math.degrees(math.atan2(term.imag, term.real)) == pytest.approx(160.0, rel=1e-9)
+    assert abs(common_mode_term(2e-6, 160.0, 2j * math.pi * 1e4)) < 1e-3 * 2e-6
+
+
+def test_common_mode_gm_lowers_cutoff(ideal, tmp_path):
+    # A common-mode Gm of 5% of Gm at 160 degrees takes 6.5% off the cutoff
+    mode = dict(ideal, gcm1=0.05 * ideal["gm1"], gcm1_deg=160.0, gcm2=0.05 * ideal["gm2"], gcm2_deg=160.0)
+    f0 = natural_hz(ideal)
+    expected = small_signal_cutoff(mode, 8)
+    assert expected / f0 - 1 == pytest.approx(-0.065, abs=0.002)
+
+    result = model_run.cutoff_hz(mode, 8, tmp_path)
+    assert abs(result - expected) / f0 < TOLERANCE
+
+
+def test_common_mode_gm_of_one_ota(ideal, tmp_path):
+    mode = dict(ideal, gcm2=0.05 * ideal["gm2"], gcm2_deg=150.0)
+    expected = small_signal_cutoff(mode, 8)
+    assert abs(expected / natural_hz(ideal) - 1) > 0.01
+    assert model_run.cutoff_hz(mode, 8, tmp_path) == pytest.approx(expected, rel=TOLERANCE)
 
 
 def test_design_values_match_equations(tmp_path):
@@ -175,6 +213,12 @@ def test_model_rejection_raises(ideal, tmp_path):
 def test_model_rejects_large_lead(ideal, tmp_path):
     with pytest.raises(ModelError, match="lag must lie in -45 to 90 degrees"):
         model_run.cutoff_hz(dict(ideal, lag2_deg=-50.0), 8, tmp_path)
+
+
+@pytest.mark.parametrize("gcm, phase", [(-1e-6, 160.0), (1e-6, 60.0), (1e-6, 180.0)])
+def test_model_rejects_bad_common_mode(ideal, tmp_path, gcm, phase):
+    with pytest.raises(ModelError, match="gcm must not be negative|phase between 90 and 180"):
+        model_run.cutoff_hz(dict(ideal, gcm1=gcm, gcm1_deg=phase), 8, tmp_path)
 
 
 def test_code_out_of_range(ideal, tmp_path):

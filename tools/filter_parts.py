@@ -18,6 +18,13 @@ SWING_SHARE = 0.9
 OFF_SHARE = 0.01
 MIM = "sky130_fd_pr__cap_mim_m3_1"
 
+# Small-signal figures of the limits deck, and those that must be positive
+SMALL_SIGNAL = ("gmid", "gm", "gm1meg", "lag_deg", "gcm", "gcm_deg", "go", "cinp", "cinn", "cout")
+POSITIVE = ("gmid", "gm", "gm1meg", "gcm", "cinp", "cinn", "cout")
+
+# A common-mode Gm this large against Gm means a broken pair, not a term to model
+COMMON_MODE_SHARE = 0.2
+
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 SWITCH_LINE = re.compile(rf"^switch (xota[12]) (cm\d{{3}}) (source|sink)" + rf" ({NUMBER})" * 4 + r"\s*$")
 SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
@@ -154,6 +161,31 @@ def read_swing(folder, ota):
 
 # OTA sweeps
 
+def check_common_mode(gcm, phase_deg, gm, where):
+    """Raise unless the common-mode Gm at 1 MHz fits the model's twice high-passed term and stays small."""
+    if not 90 < phase_deg < 180:
+        raise TrimError(f"{where}: common-mode Gm phase {phase_deg:.4g} degrees at 1 MHz lies outside 90 to 180, "
+                        f"which the model's twice high-passed term can't hold")
+    if gcm >= COMMON_MODE_SHARE * gm:
+        raise TrimError(f"{where}: common-mode Gm {gcm * 1e6:.4g} uA/V at 1 MHz is {100 * gcm / gm:.3g}% of Gm, "
+                        f"above {100 * COMMON_MODE_SHARE:g}%")
+
+
+def small_signal(values, ota, name):
+    """Return the OTA's small-signal figures from the limits deck's printed values."""
+    entry = {}
+    for key in SMALL_SIGNAL:
+        figure = f"{key}_{ota}"
+        if figure not in values:
+            raise TrimError(f"{name}: {figure} was not printed")
+        entry[key] = values[figure]
+    for key in POSITIVE:
+        if entry[key] <= 0:
+            raise TrimError(f"{name}: {key} of {ota} is {entry[key]:.4g}, not positive")
+    check_common_mode(entry["gcm"], entry["gcm_deg"], entry["gm1meg"], f"{name}: {ota}")
+    return entry
+
+
 def run_limits(runner, code, name):
     """Run the OTA limits deck at the corner and code, and return each OTA's figures."""
     title, netlist, control = runner.deck(LIMITS_DECK)
@@ -174,15 +206,7 @@ def run_limits(runner, code, name):
     tables = switch_tables(log)
     otas = {}
     for ota in OTAS:
-        entry = {}
-        for key in ("gmid", "gm", "gm1meg", "lag_deg", "go", "cinp", "cinn", "cout"):
-            figure = f"{key}_{ota}"
-            if figure not in values:
-                raise TrimError(f"{name}: {figure} was not printed")
-            entry[key] = values[figure]
-        for key in ("gmid", "gm", "gm1meg", "cinp", "cinn", "cout"):
-            if entry[key] <= 0:
-                raise TrimError(f"{name}: {key} of {ota} is {entry[key]:.4g}, not positive")
+        entry = small_signal(values, ota, name)
         entry["is"], entry["is_where"] = saturation_current(tables, ota)
         entry["vs"], entry["vs_where"], entry["vs_at_end"] = read_swing(runner.directory, ota)
         otas[ota] = entry

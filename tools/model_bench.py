@@ -50,8 +50,10 @@ def parameters(code, otas, slope, parts, fixed, lsb):
     result.update({key: parts[key] for key in ("c1", "c2", "cp1", "cp2")})
     for place, name in ((1, "xota1"), (2, "xota2")):
         ota = otas[name]
-        result[f"gm{place}"] = ota["gm"]
+        result[f"gm{place}"] = ota["gm1meg"]
         result[f"lag{place}_deg"] = ota["lag_deg"]
+        result[f"gcm{place}"] = ota["gcm"]
+        result[f"gcm{place}_deg"] = ota["gcm_deg"]
         result[f"go{place}"] = ota["go"]
         result[f"is{place}"] = ota["is"]
         result[f"vs{place}"] = ota["vs"]
@@ -66,12 +68,14 @@ def run(runner):
     progress(f"transistor AC at code {code}, {runner.temp:g} C and {runner.vdd:g} V")
     transistor = runner.cutoff(f"filter_code{code:02d}", code, search=False)
 
-    # OTA sweeps at the code and at a second code for the slope
+    # OTA sweeps at the code and at a second code for the slope. Gm is taken
+    # at 1 MHz with its phase, because the lead capacitors lift it by about
+    # 0.8% between 10 kHz and the cutoff.
     otas = run_limits(runner, code, f"ota_limits_code{code:02d}")
     other = code + SLOPE_CODES if code < CODES // 2 else code - SLOPE_CODES
     progress(f"OTA Gm at code {other} for the slope against the resistor")
     others = run_limits(runner, other, f"ota_limits_code{other:02d}")
-    slopes = [gm_exponent(otas[name]["gm"], others[name]["gm"], code, other, fixed, lsb) for name in otas]
+    slopes = [gm_exponent(otas[name]["gm1meg"], others[name]["gm1meg"], code, other, fixed, lsb) for name in otas]
     slope = sum(slopes) / len(slopes)
     parts = filter_parts(runner, otas)
 
@@ -86,6 +90,8 @@ def run(runner):
         print(f"gm{place}_uav = {values[f'gm{place}'] * 1e6:.6g}")
         print(f"lag{place}_deg = {values[f'lag{place}_deg']:.6g}")
         print(f"go{place}_uav = {values[f'go{place}'] * 1e6:.6g}")
+        print(f"gcm{place}_uav = {values[f'gcm{place}'] * 1e6:.6g}")
+        print(f"gcm{place}_deg = {values[f'gcm{place}_deg']:.6g}")
     print(f"gm_exponent = {slope:.6g}")
     print(f"c1_pf = {(values['c1'] + values['cp1']) * 1e12:.6g}")
     print(f"c2_pf = {(values['c2'] + values['cp2']) * 1e12:.6g}")

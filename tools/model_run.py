@@ -16,8 +16,8 @@ CUTOFF_TOP = "lpf_model_cutoff_tb"
 
 KEYS = (
     "code_ref", "exponent", "r_fixed", "r_lsb", "vcm", "c1", "c2", "cp1", "cp2",
-    "gm1", "lag1_deg", "go1", "is1", "vs1",
-    "gm2", "lag2_deg", "go2", "is2", "vs2",
+    "gm1", "lag1_deg", "go1", "is1", "vs1", "gcm1", "gcm1_deg",
+    "gm2", "lag2_deg", "go2", "is2", "vs2", "gcm2", "gcm2_deg",
 )
 INTEGER_KEYS = ("code_ref",)
 CODES = 16
