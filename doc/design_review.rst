@@ -64,12 +64,12 @@ mode, which are not built yet, and are listed in ``signoff/pending``.
        switch stays under 2% of R_lsb.
      - The ``trim`` bench prints its code at every corner and temperature
        (exists). It first found code 8 at 0.93 MHz and ss_cold out of range
-       at code 15, so R was resized (see the note Trim range). The sign-off run of
-       2026-12-25 picks codes 8 to 10, 13 to 14 and 2 to 4 at tt, ss_cold and
-       ff_hot over the samples, with code 8 at 0.942 MHz at tt. The 16-code
-       sweep at both passive extremes at 27 and 125 C (``make range``,
-       2026-12-25) keeps the 1.014 MHz aim inside the range everywhere, with
-       only code 15 above it at ss_cold and 125 C.
+       at code 15, so R was resized (see the note Trim range). The sign-off
+       run picks codes 9, 12 and 4 at tt, ss_cold and ff_hot for every
+       sample, with code 8 at 0.948 MHz at tt (``make corners``). The 16-code
+       sweep at both passive extremes at 27 and 125 C (``make range``) keeps
+       the 1.014 MHz aim inside the range everywhere, with codes 13 to 15
+       above it at ss_cold and 125 C.
    * - DR-4
      - With every node at 0 V a dead reference settles to its own zero final
        value, so a bench that judges settling against the run's own end reads
@@ -202,9 +202,10 @@ mode, which are not built yet, and are listed in ``signoff/pending``.
        2.30. A graded ladder was worked out and dropped, because it spans
        only 2.06 to 2.14; the temperature line pays for the wider half
        step.
-     - ``make steps`` gives the step at every code (3.8% at code 0 to 8.0% at
-       code 13, note on the trim range). 3.5% is not reached, which the note
-       says plainly.
+     - ``make steps`` gives the step at every code (4.4% at code 0 to 10.4%
+       at code 14, note on the trim range). The degeneration copies the
+       ladder, so Gm follows R to the power -1.1 and the steps grew with the
+       range (2.69). 3.5% is not reached, which the note says plainly.
    * - DR-15
      - Once the core is drawn, a command bench whose deck still defines the
        core or a leaf, or lists only lpf_ota, would simulate the schematic
@@ -217,8 +218,8 @@ mode, which are not built yet, and are listed in ``signoff/pending``.
        labelled in the core's top cell.
      - pytest cases refuse a deck that defines lpf_bias_core and one whose
        include defines lpf_rtrim. ``make pex`` puts the extracted and the
-       schematic cutoff side by side (0.996 and 0.996 MHz at tt, -0.04%, on
-       2026-12-25).
+       schematic cutoff side by side (1.0104 and 1.0106 MHz at tt, code 9,
+       -0.02%).
    * - DR-16
      - At ss and -40 C the first core drew nothing until the 10 us ramp
        passed about 1.5 V, 0.12 V under the minimum supply.

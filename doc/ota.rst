@@ -90,7 +90,7 @@ Input bound at ff_hot and -40 C          132 mV      141.9 mV              ``sig
 
 Every target is met at every crossing. The second pole is judged by the
 phase of Gm at 1 MHz, as the cutoff sees it (DR-2). The physical mirror
-poles lie lower, and the lead cancels their phase at 1 MHz.
+poles lie lower, and MCD1 and MCD2 cancel their phase at 1 MHz.
 
 Operating point at the sign-off corners
 ---------------------------------------

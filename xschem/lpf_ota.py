@@ -29,7 +29,13 @@ BIT_STRIPS = [1, 2, 4, 8]
 # Estimated loads until the OTA is drawn
 WIRE = "10f"
 JOINT = "2f"
-WELLS = {"tap": "20f", "ibl": "16f"}
+# Isolated p-wells: the junction capacitance of the kit's p-well to deep
+# n-well diode (pw2dn) at the planned well outline, with tap near 0.3 V and ibl
+# near 0.45 V under a deep n-well on vdd at 1.62 V
+WELLS = {
+    "tap": ("82f", "pair and dummies, two fingers each in ABBA, about 18 by 14 um of p-well (250 um2, 64 um of edge)"),
+    "ibl": ("67f", "MBC in four fingers, about 14 by 14 um of p-well (196 um2, 56 um of edge)"),
+}
 
 REASONS = {
     "MP1": "mirror diode unit under MP1C, carrying I0 = ib/2. L = 2 keeps Vsg 0.19 V above Vdsat at ff and 125 C, "
@@ -121,10 +127,15 @@ class Sheet:
         if name in REASONS:
             self.text(REASONS[name], x + 30, y + 30)
 
-    def load(self, name, x, y, net, value):
+    def well(self, name, x, y, net, size):
+        value, reason = size
+        self.load(name, x, y, net, value, "vdd")
+        self.text(reason, x + 30, y + 30)
+
+    def load(self, name, x, y, net, value, other="vss"):
         self.lines.append(f"C {{devices/capa.sym}} {x} {y} 0 0 {{name={name} m=1 value={value}}}")
         self.pin(x, y - 30, net)
-        self.pin(x, y + 30, "vss")
+        self.pin(x, y + 30, other)
 
 
 def ladder(sheet, source, prefix, x0, y0):
@@ -194,18 +205,18 @@ def write():
 
     # Estimated wire loads and well junctions
     sheet.text(f"Estimated loads until the OTA is drawn: {WIRE} of wire on each inner net, {JOINT} on each strap "
-               f"between abutting strips, and the p-well junctions of the pair (on tap) and of MBC (on ibl) at "
-               f"0.1 fF/um2 of well. The kit's well diode, sky130_fd_pr__model__parasitic__diode_pw2dn, is left out "
-               f"because its series resistance, divided by an area in um2, makes ngspice's operating point fail",
-               0, 1900)
+               f"between abutting strips, and the p-well to deep n-well junctions under the pair (on tap) and under "
+               f"MBC (on ibl) as capacitors worked out from the kit's pw2dn diode at the planned outlines. The diode "
+               f"itself is left out, because in the kit's combined model set its series resistance is 900e-12 Ohm "
+               f"over the area, a conductance that stops the operating point from converging", 0, 1900)
     nets = ["dp", "dn", "ap", "an", "bp", "bn", "ym", "yl", "ol", "vbpc", "ibl", "s1", "s2", "tap"]
     nets += [f"{half}t{bit}" for half in "pn" for bit in range(len(BIT_STRIPS))]
     x = 0
     for net in nets:
         sheet.load(f"CW_{net.upper()}", x, 2000, net, WIRE)
         x += 100
-    for net, value in WELLS.items():
-        sheet.load(f"CPW_{net.upper()}", x, 2000, net, value)
+    for net, size in WELLS.items():
+        sheet.well(f"CPW_{net.upper()}", x, 2000, net, size)
         x += 100
     for place, net in enumerate(joints):
         sheet.load(f"CJ_{net.upper()}", 100 * place, 2250, net, JOINT)

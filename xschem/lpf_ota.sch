@@ -416,7 +416,7 @@ C {devices/lab_pin.sym} 2120 1430 0 1 {name=l284 lab=vdd}
 C {devices/lab_pin.sym} 2080 1400 0 0 {name=l285 lab=s2}
 C {devices/lab_pin.sym} 2120 1400 0 1 {name=l286 lab=vdd}
 T {lead capacitor on s2, same as MCD1} 2140 1430 0 0 0.2 0.2 {}
-T {Estimated loads until the OTA is drawn: 10f of wire on each inner net, 2f on each strap between abutting strips, and the p-well junctions of the pair (on tap) and of MBC (on ibl) at 0.1 fF/um2 of well. The kit's well diode, sky130_fd_pr__model__parasitic__diode_pw2dn, is left out because its series resistance, divided by an area in um2, makes ngspice's operating point fail} 0 1900 0 0 0.2 0.2 {}
+T {Estimated loads until the OTA is drawn: 10f of wire on each inner net, 2f on each strap between abutting strips, and the p-well to deep n-well junctions under the pair (on tap) and under MBC (on ibl) as capacitors worked out from the kit's pw2dn diode at the planned outlines. The diode itself is left out, because in the kit's combined model set its series resistance is 900e-12 Ohm over the area, a conductance that stops the operating point from converging} 0 1900 0 0 0.2 0.2 {}
 C {devices/capa.sym} 0 2000 0 0 {name=CW_DP m=1 value=10f}
 C {devices/lab_pin.sym} 0 1970 0 1 {name=l287 lab=dp}
 C {devices/lab_pin.sym} 0 2030 0 1 {name=l288 lab=vss}
@@ -483,12 +483,14 @@ C {devices/lab_pin.sym} 2000 2030 0 1 {name=l328 lab=vss}
 C {devices/capa.sym} 2100 2000 0 0 {name=CW_NT3 m=1 value=10f}
 C {devices/lab_pin.sym} 2100 1970 0 1 {name=l329 lab=nt3}
 C {devices/lab_pin.sym} 2100 2030 0 1 {name=l330 lab=vss}
-C {devices/capa.sym} 2200 2000 0 0 {name=CPW_TAP m=1 value=20f}
+C {devices/capa.sym} 2200 2000 0 0 {name=CPW_TAP m=1 value=82f}
 C {devices/lab_pin.sym} 2200 1970 0 1 {name=l331 lab=tap}
-C {devices/lab_pin.sym} 2200 2030 0 1 {name=l332 lab=vss}
-C {devices/capa.sym} 2300 2000 0 0 {name=CPW_IBL m=1 value=16f}
+C {devices/lab_pin.sym} 2200 2030 0 1 {name=l332 lab=vdd}
+T {pair and dummies, two fingers each in ABBA, about 18 by 14 um of p-well (250 um2, 64 um of edge)} 2230 2030 0 0 0.2 0.2 {}
+C {devices/capa.sym} 2300 2000 0 0 {name=CPW_IBL m=1 value=67f}
 C {devices/lab_pin.sym} 2300 1970 0 1 {name=l333 lab=ibl}
-C {devices/lab_pin.sym} 2300 2030 0 1 {name=l334 lab=vss}
+C {devices/lab_pin.sym} 2300 2030 0 1 {name=l334 lab=vdd}
+T {MBC in four fingers, about 14 by 14 um of p-well (196 um2, 56 um of edge)} 2330 2030 0 0 0.2 0.2 {}
 C {devices/capa.sym} 0 2250 0 0 {name=CJ_PF1 m=1 value=2f}
 C {devices/lab_pin.sym} 0 2220 0 1 {name=l335 lab=pf1}
 C {devices/lab_pin.sym} 0 2280 0 1 {name=l336 lab=vss}
