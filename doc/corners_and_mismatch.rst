@@ -61,8 +61,9 @@ Results
 -------
 
 The figures below come from ``make corners``, ``make mc`` and ``make sigma``
-with ``JOBS=6`` on 2026-12-25, on the schematic OTAs around the extracted
-bias core. The three runs took 2.3, 8.8 and 1.2 minutes of wall time.
+with ``JOBS=4`` on 2026-12-25, on the schematic OTAs around the extracted
+bias core, beside a sign-off run. The three runs took 4.8, 13.9 and 2.8
+minutes of wall time.
 ``make sigma`` exits non-zero, because the offset row that it runs is
 missed.
 
@@ -77,10 +78,10 @@ Trimmed cutoff at 27 C (MHz)       1.010     0.988     1.003
 Trimmed cutoff at 125 C (MHz)      0.986     0.963     0.981
 Cutoff at code 8, 27 C (MHz)       0.948     0.736     1.266
 Passband peaking (dB)              0         0.0002    0
-Rejection at 4 MHz (dB)            23.7      28.2      19.3
-THD at 100 mV, 200 kHz (dBc)       -49.3     -47.2     -49.7
+Rejection at 4 MHz (dB)            23.7      28.1      19.2
+THD at 100 mV, 200 kHz (dBc)       -49.1     -47.0     -49.5
 Output noise (uVrms)               126.9     108.0     154.1
-Overshoot (%)                      4.26      4.37      4.15
+Overshoot (%)                      4.25      4.37      4.15
 Supply current (uA)                49.4      43.3      52.1
 Bias settling, worst (%)           0.00002   0.0001    0.00002
 Reference current (uA)             2.28      1.46      3.90
@@ -92,15 +93,15 @@ Ten mismatch seeds at every corner (``make mc``), least to greatest:
 Figure                             tt              ss_cold         ff_hot
 =================================  ==============  ==============  ==============
 Trim code                          9               12              4
-Trimmed cutoff, -40 C (MHz)        0.998 to 1.048  0.974 to 1.025  0.993 to 1.044
-Trimmed cutoff, 27 C (MHz)         1.004 to 1.039  0.982 to 1.018  0.998 to 1.034
+Trimmed cutoff, -40 C (MHz)        0.997 to 1.048  0.974 to 1.025  0.993 to 1.044
+Trimmed cutoff, 27 C (MHz)         1.004 to 1.039  0.982 to 1.017  0.998 to 1.034
 Trimmed cutoff, 125 C (MHz)        0.981 to 1.005  0.960 to 0.982  0.977 to 1.003
 Cutoff at code 8, 27 C (MHz)       0.942 to 0.976  0.730 to 0.764  1.260 to 1.296
 Passband peaking (dB)              0 to 0.007      0 to 0.016      0 to 0.003
-THD (dBc)                          -50.3 to -48.9  -48.7 to -46.8  -50.6 to -49.4
+THD (dBc)                          -50.1 to -48.8  -48.5 to -46.6  -50.4 to -49.2
 Output noise (uVrms)               126.6 to 127.6  107.7 to 109.0  153.7 to 154.8
 Supply current (uA)                48.2 to 51.6    41.9 to 45.6    50.7 to 53.7
-Bias settling, worst (%)           0.0001          0.0005          0.0001
+Bias settling, worst (%)           0.0001          0.0004          0.0001
 Reference current (uA)             2.20 to 2.37    1.40 to 1.54    3.79 to 4.00
 =================================  ==============  ==============  ==============
 
@@ -117,7 +118,7 @@ Spread at tt and 27 C over 20 seeds (``make sigma``):
 Figure                     Mean      Sigma     Sigma/mean
 =========================  ========  ========  ===========
 Reference current (uA)     2.287     0.046     2.01%
-Cutoff at code 8 (MHz)     0.949     0.0091    0.955%
+Cutoff at code 8 (MHz)     0.949     0.0091    0.954%
 Output offset (mV)         -0.38     5.99      -
 =========================  ========  ========  ===========
 

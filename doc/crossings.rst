@@ -72,7 +72,7 @@ Dead bias                    a core current (``core.*_ua``) under 0.2 uA,
 Core that needs more supply  ``start_vdd_code0_v`` or ``start_vdd_code15_v``
                              above 1.62 V
 Trim code at a range end     ``code`` of the trim or ota bench at 0 or 15
-OTA device near the knee    a ``least_sat_mv`` under 25 mV at any of the
+OTA device near the knee     a ``least_sat_mv`` under 25 mV at any of the
                              three input common modes
 Weak-inversion OTA device    a ``least_weak_mv`` under 0, that is a device
                              meant to be in weak inversion (MT1, MT2, MB,
@@ -104,9 +104,9 @@ errs on the safe side.
 Results
 -------
 
-The figures below come from one run of ``make crossings JOBS=6`` on
+The figures below come from one run of ``make crossings JOBS=4`` on
 2026-12-25, on the schematic OTAs around the extracted bias core. It took
-51 s. The ota deck holds the OTA's output at its input level and runs at the
+2 minutes beside a sign-off run. The ota deck holds the OTA's output at its input level and runs at the
 trimmed code. Every bench ran, and the run has no miss.
 
 ===================  ====  ======  =====  ======  =======  =====  =====
@@ -121,14 +121,14 @@ ss_hot_low_rc        4     0.986   4.22   4.08    21.40    1.09   1.52
 ss_hot_high_rc       12    0.963   2.45   2.51    13.63    1.00   1.41
 ff_cold_high_rc      12    0.972   1.37   1.55    6.63     1.12   1.28
 ff_cold_low_rc       4     0.995   2.17   2.35    11.05    1.14   1.36
-ff_hot_high_rc       12    0.951   2.28   2.37    12.49    0.93   1.34
+ff_hot_high_rc       12    0.950   2.28   2.37    12.49    0.93   1.34
 ===================  ====  ======  =====  ======  =======  =====  =====
 
 The trim code follows the passives alone (4 with low, 12 with high), because
 every Gm is a multiple of 1/R and the pair's degeneration follows the same
 ladder. From its own 27 C value at 1.8 V, the trimmed cutoff moves -0.5% to
 -0.9% at the cold crossings and -2.5% to -2.8% at the hot ones, inside the
-+2% and -4% of the drift budget. The lowest cutoff, 0.951 MHz at
++2% and -4% of the drift budget. The lowest cutoff, 0.950 MHz at
 ff_hot_high_rc, is the one whose 27 C code lands lowest (0.977 MHz).
 
 The whole filter settled within 0.001% at every crossing, from the ramp and

@@ -46,19 +46,19 @@ devices inside the OTA and the core, so it runs on the schematic netlists
 (``--schematic``). The figures below come from that run on 2026-12-25, with
 the nominal parts, each change taken from the corner's own value at 27 C.
 
-=================================  ===============  ===============  ===============
-Term, change from 27 C             tt, code 9       ss_cold, code 12 ff_hot, code 4
-                                   -40 / 125 C      -40 / 125 C      -40 / 125 C
-=================================  ===============  ===============  ===============
-R                                  -2.5% / +5.3%    -2.5% / +5.3%    -2.5% / +5.3%
-gm1 R                              +2.5% / -2.8%    +2.2% / -2.8%    +2.7% / -2.4%
-Pair gm over gm1                   -9.1% / +11.4%   -8.9% / +11.2%   -9.3% / +11.3%
-Degeneration 1/(1 + x)             +3.8% / -4.4%    +3.8% / -4.3%    +3.8% / -4.9%
-Mirror ratio                       +0.01% / +0.04%  -0.07% / +0.04%  +0.10% / +0.11%
-Gm over gm1                        -5.7% / +6.6%    -5.5% / +6.5%    -5.8% / +6.0%
-Gm                                 -0.9% / -1.6%    -0.9% / -1.7%    -0.9% / -1.7%
-Phase of Gm at 1 MHz (degrees)     -0.15 / +0.43    -0.08 / +0.44    -0.31 / +0.18
-=================================  ===============  ===============  ===============
+=================================  ===============  ================  ===============
+Term, change from 27 C             tt, code 9       ss_cold, code 12  ff_hot, code 4
+                                   -40 / 125 C      -40 / 125 C       -40 / 125 C
+=================================  ===============  ================  ===============
+R                                  -2.5% / +5.3%    -2.5% / +5.3%     -2.5% / +5.3%
+gm1 R                              +2.5% / -2.8%    +2.2% / -2.8%     +2.7% / -2.4%
+Pair gm over gm1                   -9.1% / +11.4%   -8.9% / +11.2%    -9.3% / +11.3%
+Degeneration 1/(1 + x)             +3.8% / -4.4%    +3.8% / -4.3%     +3.8% / -4.9%
+Mirror ratio                       +0.01% / +0.04%  -0.07% / +0.04%   +0.10% / +0.11%
+Gm over gm1                        -5.7% / +6.6%    -5.5% / +6.5%     -5.8% / +6.0%
+Gm                                 -0.9% / -1.6%    -0.9% / -1.7%     -0.9% / -1.7%
+Phase of Gm at 1 MHz (degrees)     -0.15 / +0.43    -0.08 / +0.44     -0.31 / +0.18
+=================================  ===============  ================  ===============
 
 A positive phase is a lag. At 27 C the phase is +0.13, +0.16 and +0.02
 degrees. The mirror ratio is 1.0012, 0.9994 and 1.0038 at 27 C, and stays
@@ -77,7 +77,7 @@ that run, each sample's cutoff moves from its 27 C value by:
 ========  =====  =====================  =====================
 Corner    Code   -40 C                  125 C
 ========  =====  =====================  =====================
-tt        9      -0.62% to +0.84%       -3.30% to -2.23%
+tt        9      -0.62% to +0.84%       -3.31% to -2.24%
 ss_cold   12     -0.81% to +0.71%       -3.47% to -2.25%
 ff_hot    4      -0.50% to +0.94%       -2.97% to -2.04%
 ========  =====  =====================  =====================

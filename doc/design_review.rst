@@ -114,7 +114,7 @@ mode, which are not built yet, and are listed in ``signoff/pending``.
      - ``make crossings``: the tail node is 0.216 V at ss_cold and a 0.78 V
        input and 0.253 V at ss_hot_high_rc, the tails keep 116 mV or more
        above 4 UT, and every device keeps 40 mV or more above Vdsat at all
-       eight crossings. The ``thd`` bench reads -47.2 dBc at ss_cold in the
+       eight crossings. The ``thd`` bench reads -47.0 dBc at ss_cold in the
        sign-off run.
    * - DR-8
      - THD, noise, peaking and overshoot were judged at code 8. At ss_cold the
@@ -126,7 +126,7 @@ mode, which are not built yet, and are listed in ``signoff/pending``.
        code search as the ``trim`` bench and then simulate the corner at the
        chosen code. Code 8 is kept for the untrimmed cutoff only.
      - The four benches print the code they ran at. The sign-off run judges
-       THD (-47.2 dBc at ss_cold), noise (154.1 uVrms at ff_hot), peaking
+       THD (-47.0 dBc at ss_cold), noise (154.1 uVrms at ff_hot), peaking
        and overshoot at the trimmed codes 9, 12 and 4 of tt, ss_cold and
        ff_hot.
    * - DR-9
@@ -169,7 +169,7 @@ mode, which are not built yet, and are listed in ``signoff/pending``.
        OTA's mirror diodes are cascoded like their outputs since DR-18.
      - ``make sigma`` (20 seeds at tt): reference current sigma 2.01%
        against 2%, which stays on the pending list (note on the reference
-       spread), and untrimmed cutoff 0.955% against 1.5%, met since the
+       spread), and untrimmed cutoff 0.954% against 1.5%, met since the
        OTA's mirrors were cascoded and degenerated (DR-18).
    * - DR-12
      - At tt and code 8 the cutoff was 0.965, 0.985 and 1.003 MHz at 1.62,
@@ -218,7 +218,7 @@ mode, which are not built yet, and are listed in ``signoff/pending``.
        labelled in the core's top cell.
      - pytest cases refuse a deck that defines lpf_bias_core and one whose
        include defines lpf_rtrim. ``make pex`` puts the extracted and the
-       schematic cutoff side by side (1.0104 and 1.0106 MHz at tt, code 9,
+       schematic cutoff side by side (1.0103 and 1.0105 MHz at tt, code 9,
        -0.02%).
    * - DR-16
      - At ss and -40 C the first core drew nothing until the 10 us ramp
@@ -318,4 +318,4 @@ mode, which are not built yet, and are listed in ``signoff/pending``.
        the 20 seeds (-10.9 to +9.8 mV). The PMOS mirror units set 59% of
        the variance, and three attempts to shrink it cost the second pole
        or the headroom, so the row is open in ``signoff/pending``. Supply
-       rejection -81.6 dB at 1 kHz and -49.7 dB at 1 MHz at tt.
+       rejection -81.6 dB at 1 kHz and -49.8 dB at 1 MHz at tt.

@@ -37,18 +37,22 @@ k, with vd its input difference:
 .. code-block:: text
 
     p_k        = Is_k * tanh(Gm_k * vd / Is_k)
-    tau_k di_k/dt = p_k - i_k,            tau_k = tan(lag_k) / (2*pi * 1 MHz)
+    tau_k di_k/dt = p_k - i_k
+    o_k        = K_k * p_k + (1 - K_k) * i_k
     vc_k       = (inp_k + inn_k)/2 - vcm
     t_k da_k/dt = vc_k - a_k,   t_k db_k/dt = a_k - b_k
     m_k        = g_k * (vc_k - 2*a_k + b_k)
-    (c1 + cp1) dn1/dt  = i_1 + m_1 - go1 * (n1 - vcm)
-    (c2 + cp2) dvout/dt = i_2 + m_2 - go2 * (vout - vcm)
+    (c1 + cp1) dn1/dt  = o_1 + m_1 - go1 * (n1 - vcm)
+    (c2 + cp2) dvout/dt = o_2 + m_2 - go2 * (vout - vcm)
 
 The tanh limit has a small-signal slope of exactly Gm and saturates at plus
 or minus Is, so a small signal sees the plain Gm and a large one the OTA's
-full current. The first-order lag acts on the pair's current, as the mirror
-poles do in the OTA, and its time constant gives exactly the measured phase
-lag at 1 MHz. With a lag of zero the current follows p_k at once. Each node
+full current. The phase term acts on the pair's current, as the mirror
+poles and the lead capacitors do in the OTA, and gives exactly the measured
+phase at 1 MHz. For a lag, K_k = 0 and tau_k = tan(lag_k)/(2*pi * 1 MHz), a
+single pole. For a lead (a negative lag), tau_k is a pole at 50 MHz and
+K_k tau_k a zero placed so that the term leads by the measured phase at
+1 MHz. With a lag of zero the current follows p_k at once. Each node
 is held inside vcm plus or minus Vs of the OTA that drives it: a step that
 would carry it past the limit stops it there.
 
@@ -77,16 +81,14 @@ In small signal the model is
 
 .. code-block:: text
 
-    Y_k(s) = Gm_k / (1 + s*tau_k)
+    Y_k(s) = Gm_k * (1 + s*K_k*tau_k) / (1 + s*tau_k)
     M_k(s) = g_k * (s*t_k)^2 / (1 + s*t_k)^2
     N1(s)  = s*(c1 + cp1) + go1
     N2(s)  = s*(c2 + cp2) + go2 + Y2 - M2/2
     H(s)   = (Y1 + M1/2) * (Y2 + M2/2) / (N1 * N2 + (Y1 - M1/2) * (Y2 + M2/2))
 
 which reduces to the Butterworth response of the architecture with no lag,
-no common-mode Gm, no go and no parasitics. A lead (a negative lag) is held
-as a zero over a pole at 50 MHz, placed so that Y_k leads by that phase at
-1 MHz.
+no common-mode Gm, no go and no parasitics.
 
 Parameters
 ----------
@@ -277,21 +279,34 @@ the reset code to 7. Applied to a copy of the project, it gives
 Agreement with the transistors
 ------------------------------
 
-``make model`` runs the model bench at the three corners. On schematic OTAs
-with the extracted core, it gives the following.
+``make model`` runs the model bench at the three corners, and the
+model_agreement row of the sign-off run runs the same bench. From that row of
+``signoff run signoff/lpf.toml`` on 2026-12-25 (schematic OTAs, extracted
+core), where a negative lag is a lead:
 
-========  ====  ========  ===================  =========  ===========  ===========  =========
-Corner    Code  Lag       Common-mode Gm       Exponent   Transistors  Model        Error
-========  ====  ========  ===================  =========  ===========  ===========  =========
-tt        9     -0.13 deg 0.49 uA/V, 161 deg   1.078      1.0104 MHz   1.0100 MHz   -0.03%
-ss_cold   12    0.08 deg  0.46 uA/V, 162 deg   1.093      0.98385 MHz  0.98514 MHz  +0.13%
-ff_hot    4     -0.18 deg 0.57 uA/V, 160 deg   1.072      0.98121 MHz  0.98083 MHz  -0.04%
-========  ====  ========  ===================  =========  ===========  ===========  =========
+========  ====  =========  ===================  =========  ===========  ===========  =========
+Corner    Code  Lag        Common-mode Gm       Exponent   Transistors  Model        Error
+========  ====  =========  ===================  =========  ===========  ===========  =========
+tt        9     -0.13 deg  0.50 uA/V, 161 deg   1.078      1.0103 MHz   1.0096 MHz   -0.06%
+ss_cold   12    +0.08 deg  0.47 uA/V, 162 deg   1.093      0.98377 MHz  0.98482 MHz  +0.11%
+ff_hot    4     -0.18 deg  0.58 uA/V, 160 deg   1.072      0.98109 MHz  0.98035 MHz  -0.08%
+========  ====  =========  ===================  =========  ===========  ===========  =========
 
 Without the common-mode term, and with Gm taken at 10 kHz, the model read
-1.1% above the transistors at every corner. The common-mode Gm alone takes
-1.8% off the cutoff at tt, and the rise of Gm from 10 kHz to 1 MHz puts
-0.9% back.
+1.1% above the transistors at every corner. The share of each term was found
+by measuring each OTA's full small-signal two-port in the filter's bias at
+tt and code 9 (10 kHz to 10 MHz, schematic, on 2026-12-25 with the earlier
+20 fF well capacitor on tap) and solving the filter from it with one model
+term at a time put in its place. The two-ports give the transistor cutoff
+within 0.004%. The common-mode Gm alone takes 1.8% off the cutoff, and the
+rise of Gm from 10 kHz to 1 MHz puts 0.9% back. Input capacitance and
+output conductance move it by 0.06% or less.
+
+The transistor cutoff comes from the trim deck's 40 points a decade,
+interpolated linearly in dB, which reads 0.05% low at tt and code 9 against
+the same filter swept at 2000 points a decade (a check run of that deck on
+2026-12-25). The model's bracket and bisection carry no such error, so
+about 0.05% of each error above is the transistor reading.
 
 The model_agreement row allows 3%.
 
@@ -303,9 +318,10 @@ Records
 wrote, once with a 200 kHz tone and once at 1.27 MHz, where abs(Y1) and so
 OTA1's current peak. The outputs go to ``build/records/model``
 (``MODEL_RECORDS``). The records below were made on 2026-12-25 with the tt
-parameters of that run: code 9, gm 34.81 uA/V, lag 0.86 degrees, Is 8.71 uA
-and Vs 0.60 V for each OTA, and 8.021 pF and 4.029 pF on n1 and vout. At
-these values the swing bench's input bound is 196.6 mV.
+parameters of that run: code 9, gm 37.21 uA/V, a lead of 0.13 degrees, a
+common-mode Gm of 0.50 uA/V at 161 degrees, Is 9.57 uA and Vs 0.64 V for
+each OTA, and 8.104 pF and 4.165 pF on n1 and vout. At these values the
+swing bench's input bound is 202.9 mV.
 
 Each level runs 20 cycles of the tone after 20 us of settling, and the THD
 sums harmonics 2 to 9. The tone is rounded so that the window holds a whole
@@ -317,15 +333,15 @@ Input (mV)   200 kHz    200 kHz    200     1.27 MHz    1.27 MHz     1.27 MHz
                                    vout                             (mV)
                                    (mV)
 ===========  =========  =========  ======  ==========  ===========  ===========
-20           -97.6      0.9986     20.0    -74.9       0.5187       14.0
-50           -81.7      0.9986     49.9    -59.2       0.5100       34.5
-100          -69.6      0.9985     99.9    -47.9       0.4821       65.8
-150          -62.4      0.9984     149.8   -41.9       0.4442       91.9
-200          -57.3      0.9981     199.7   -38.1       0.4035       112.8
-250          -53.3      0.9978     249.7   -35.6       0.3645       129.0
-300          -50.0      0.9974     299.7   -33.7       0.3293       141.5
-350          -47.1      0.9969     349.6   -32.3       0.2984       151.3
-400          -44.5      0.9961     399.6   -31.3       0.2715       158.9
+20           -99.5      0.9986     20.0    -75.7       0.5295       14.4
+50           -83.6      0.9986     49.9    -60.0       0.5217       35.6
+100          -71.5      0.9985     99.9    -48.6       0.4963       68.2
+150          -64.4      0.9984     149.8   -42.5       0.4607       96.0
+200          -59.3      0.9982     199.7   -38.6       0.4213       118.5
+250          -55.3      0.9980     249.7   -35.9       0.3826       136.2
+300          -52.0      0.9977     299.6   -34.0       0.3470       150.0
+350          -49.1      0.9973     349.6   -32.6       0.3151       160.8
+400          -46.6      0.9968     399.6   -31.4       0.2872       169.2
 ===========  =========  =========  ======  ==========  ===========  ===========
 
 The even harmonics lie below -250 dBc, the floor of the arithmetic, because
@@ -333,8 +349,8 @@ the tanh is odd, so the distortion is almost all third harmonic and grows
 by about 12 dB for each doubling of the input, as a cubic term does. At
 200 kHz OTA1 sees only about 0.29 times the input, so even 400 mV leaves the
 gain within 0.3% and no node reaches its swing limit. At 1.27 MHz OTA1 sees
-1.27 times the input, and the gain is compressed by 22% at the 196.6 mV bound
-(0.4035 against 0.5187), where the tanh of a current that would reach Is
+1.27 times the input, and the gain is compressed by 20% at the 202.9 mV bound
+(0.4213 at 200 mV against 0.5295), where the tanh of a current that would reach Is
 gives 0.76 of it. The bound therefore marks heavy compression of the
 out-of-band input that an anti-alias filter sees, rather than the onset of
 distortion.
@@ -346,15 +362,15 @@ folder, beside ``thd_levels.csv``. At 200 kHz the harmonics are as follows.
 ==========================  ==================
 Line                        Level (dBc)
 ==========================  ==================
-HD3                         -69.6
-HD5                         -122.5
-HD7                         -173.3
-HD9                         -224.2
-Even harmonics              below -277
-Highest other bin           -220.7 (200.4 kHz)
+HD3                         -71.5
+HD5                         -125.9
+HD7                         -178.2
+HD9                         -230.5
+Even harmonics              below -291
+Highest other bin           -238.9 (200.4 kHz)
 ==========================  ==================
 
 The model holds no distortion other than the OTA's current limit, so its
--69.6 dBc at 100 mV and 200 kHz lies far below the transistor thd bench's
-worst case of -50 dBc. The rest of the transistor distortion comes from
+-71.5 dBc at 100 mV and 200 kHz lies far below the transistor thd bench's
+worst case of -47.0 dBc. The rest of the transistor distortion comes from
 effects that the model does not hold.

@@ -80,7 +80,7 @@ core):
 Target                                   Limit       Worst figure          Where
 =======================================  ==========  ====================  ==============================
 Vds - Vdsat of every device              25 mV       40 mV (MP3A)          ff_cold_low_rc, 1.02 V
-Vds of a weak-inversion device over 4 UT 0 mV        116 mV (MT1, MT2)     ss_hot_high_rc, 0.78 V
+Weak-inversion Vds over 4 UT             0 mV        116 mV (MT1, MT2)     ss_hot_high_rc, 0.78 V
 PMOS mirror ratio over B                 0.99-1.01   0.9974                ss_cold_low_rc, 1.02 V
 NMOS mirror ratio over B                 0.99-1.01   1.0042                ff_hot_low_supply, 0.78 V
 DC gain                                  40 dB       45.5 dB               ss_hot_high_rc, 1.02 V
@@ -129,15 +129,15 @@ Figure                                            Value                       Ru
 ================================================  ==========================  ============================
 Output noise, 1 kHz to 1 MHz, tt                  126.9 uVrms (budget 150)    ``noise``
 Same at ss_cold / ff_hot                          108.0 / 154.1 uVrms         ``noise``
-Untrimmed cutoff sigma at tt, code 8, 20 seeds    0.955% (budget 1.5%)        ``make sigma``
+Untrimmed cutoff sigma at tt, code 8, 20 seeds    0.954% (budget 1.5%)        ``make sigma``
 Output offset sigma at tt, 20 seeds               5.99 mV (budget 5 mV)       ``offset``
 Supply rejection at 1 kHz, tt                     -81.6 dB                    ``offset``
-Supply rejection at 1 MHz, tt                     -49.7 dB                    ``offset``
+Supply rejection at 1 MHz, tt                     -49.8 dB                    ``offset``
 Supply current at tt, code 9                      49.4 uA (budget 50)         ``startup``
 Supply current at tt, code 15                     116.2 uA                    ``startup_code``
-THD, 100 mV at 200 kHz                            -49.3 / -47.2 / -49.7 dBc   ``thd``, tt / ss_cold / ff_hot
-Step overshoot                                    4.3 / 4.4 / 4.2%            ``step``, tt / ss_cold / ff_hot
-Rejection at 4 MHz                                23.7 / 28.2 / 19.3 dB       ``func``, tt / ss_cold / ff_hot
+THD, 100 mV at 200 kHz                            -49.1 / -47.0 / -49.5 dBc   ``thd``, tt / ss_cold / ff_hot
+Step overshoot                                    4.3 / 4.4 / 4.1%            ``step``, tt / ss_cold / ff_hot
+Rejection at 4 MHz                                23.7 / 28.1 / 19.2 dB       ``func``, tt / ss_cold / ff_hot
 Input bound, least                                141.9 mV                    ``swing``, ff_hot and -40 C
 ================================================  ==========================  ============================
 

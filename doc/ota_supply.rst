@@ -50,7 +50,7 @@ OTAs and extracted core), moves as follows from its value at 1.8 V:
 ========  ====  ==============  ==============
 Corner    Code  1.62 V          1.98 V
 ========  ====  ==============  ==============
-tt        9     -0.32%          +0.24%
+tt        9     -0.31%          +0.25%
 ss_cold   12    -0.39%          +0.31%
 ff_hot    4     -0.30%          +0.22%
 ========  ====  ==============  ==============

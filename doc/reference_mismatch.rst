@@ -26,7 +26,7 @@ With the degenerated OTA, ``make sigma`` (20 fixed seeds at tt and 27 C,
 Figure                                     sigma / mean    Budget
 =========================================  ==============  ======
 Reference current (ib1 / 2, core deck)     2.01%           2%
-Untrimmed cutoff at code 8 (trim bench)    0.955%          1.5%
+Untrimmed cutoff at code 8 (trim bench)    0.954%          1.5%
 Output offset (offset bench), sigma        5.99 mV         5 mV
 =========================================  ==============  ======
 

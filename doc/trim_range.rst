@@ -45,7 +45,7 @@ The cutoff moves as R to the power -1.1, because the pair's degeneration is
 a copy of the same ladder and follows the code too, and the resistance is
 linear in the code, so the steps grow from the low codes to the high ones. The table
 gives the cutoff at 27 C and 1.8 V at every code and the step to the next
-code. It comes from ``make steps JOBS=6`` (the ``steps`` bench,
+code. It comes from ``make steps JOBS=4`` (the ``steps`` bench,
 ``benches/ac.sp`` at a fixed code) on 2026-12-25, schematic OTAs and
 extracted core. The range from code 0 to 15 is 2.69 in cutoff.
 
@@ -61,12 +61,12 @@ Code  tt (MHz)        Step (%)    ss_cold (MHz)   Step (%)    ff_hot (MHz)    St
 6     0.835           5.9         0.650           5.9         1.115           5.8
 7     0.884           7.2         0.689           7.2         1.179           7.1
 8     0.948           6.6         0.739           6.7         1.263           6.5
-9     1.011           7.3         0.788           7.4         1.346           7.2
+9     1.010           7.3         0.788           7.4         1.346           7.2
 10    1.085           7.5         0.847           7.6         1.442           7.4
-11    1.166           8.7         0.912           8.8         1.549           8.5
-12    1.268           8.7         0.992           8.8         1.681           8.4
+11    1.166           8.7         0.911           8.8         1.549           8.5
+12    1.267           8.7         0.991           8.8         1.681           8.4
 13    1.377           9.7         1.079           9.9         1.823           9.5
-14    1.511           10.2        1.185           10.4        1.996           9.9
+14    1.510           10.2        1.185           10.4        1.996           9.9
 15    1.665                       1.308                       2.194
 ====  ==============  ==========  ==============  ==========  ==============  ==========
 
@@ -89,7 +89,7 @@ Range at the passive extremes
 
 ``make range`` repeats the 16-code sweep at ss_cold (high res and cap) and
 ff_hot (low res and cap), each at 27 and 125 C and at 1.8 V. The table comes
-from its run with ``JOBS=6`` on 2026-12-25, schematic OTAs and extracted
+from its run with ``JOBS=4`` on 2026-12-25, schematic OTAs and extracted
 core.
 
 ====  ===============  ================  ===============  ================
@@ -101,17 +101,17 @@ Code  ss_cold, 27 C    ss_cold, 125 C    ff_hot, 27 C     ff_hot, 125 C
 2     0.527            0.515             0.905            0.886
 3     0.552            0.540             0.948            0.927
 4     0.583            0.571             1.001            0.979
-5     0.614            0.601             1.054            1.030
+5     0.614            0.601             1.054            1.029
 6     0.650            0.637             1.115            1.088
-7     0.689            0.674             1.179            1.150
-8     0.739            0.723             1.263            1.233
+7     0.689            0.674             1.179            1.149
+8     0.739            0.723             1.263            1.232
 9     0.788            0.771             1.346            1.310
-10    0.847            0.828             1.442            1.403
-11    0.912            0.890             1.549            1.501
-12    0.992            0.967             1.681            1.626
+10    0.847            0.828             1.442            1.402
+11    0.911            0.890             1.549            1.501
+12    0.991            0.967             1.681            1.626
 13    1.079            1.051             1.823            1.756
-14    1.185            1.151             1.996            1.913
-15    1.308            1.267             2.194            2.082
+14    1.185            1.151             1.996            1.912
+15    1.308            1.266             2.194            2.081
 ====  ===============  ================  ===============  ================
 
 The 1.014 MHz aim lies inside the range at both extremes and both

@@ -56,10 +56,10 @@ REASONS = {
     "MP2C": "diode cascode, same as MP1C",
     "MPB": "cascode bias diode fed by MC, a narrow unit at about 2.4 times the units' current density. The cascode "
            "sources then sit one Vsg of MPB, less the cascode's own Vsg, below vdd, which holds the units 40 to "
-           "113 mV above Vdsat and the cascodes 44 mV or more over the crossings",
+           "111 mV above Vdsat and the cascodes 43 mV or more over the crossings",
     "M1": "input pair, W/L = 1.9 in moderate inversion (gm/Id 15.6 at tt, 21 at ff and -40 C). Vgs stays near 0.6 V "
           "at ss and 125 C, so the tails keep 0.2 V at a 0.78 V input. L = 4 holds the pair's share of the offset "
-          "sigma to 1.6 mV. Both bodies on tap, in one p-well",
+          "sigma to about 2.6 mV. Both bodies on tap, in one p-well",
     "M2": "input pair, same as M1",
     "MT1": "split tail, half of MB, so it carries I0 = ib/2. Weak inversion, with its Vds 116 mV or more above 4 UT "
            "at every crossing",
@@ -79,13 +79,13 @@ REASONS = {
     "MN1": "output mirror diode, B I0, gate on ym above MN1C. W = 4 and L = 4 cut its flicker noise and offset, "
            "which at 2 by 2 set nearly half of the output noise",
     "MN2": "output sink, 1:1 with MN1, with the same Vds as MN1 under MN2C",
-    "MN1C": "low-voltage cascode of the output mirror diode, gate on ib. W = 16 lifts yl, so MN1 keeps 71 mV above "
+    "MN1C": "low-voltage cascode of the output mirror diode, gate on ib. W = 16 lifts yl, so MN1 keeps 95 mV above "
             "Vdsat at ff and 125 C",
     "MN2C": "output cascode, same as MN1C",
     "MCD1": "lead for the mirror poles: gate capacitance from s1 to vdd beside half of Rs adds a zero that cancels "
             "most of the 2.5 degrees that the mirrors lag at 1 MHz. A MOS capacitor, not MIM, because the lag goes "
-            "as gate capacitance over gm and so does this lead once the trim has set Rs, which leaves -0.6 to +0.7 "
-            "degrees over the crossings",
+            "as gate capacitance over gm and so does this lead once the trim has set Rs, which leaves a lead of 0.64 to a lag of "
+            "0.58 degrees over the crossings",
     "MCD2": "lead capacitor on s2, same as MCD1",
 }
 

@@ -93,13 +93,13 @@ C {devices/lab_pin.sym} 1820 -530 0 1 {name=l49 lab=vdd}
 C {devices/lab_pin.sym} 1820 -470 0 1 {name=l50 lab=vbpc}
 C {devices/lab_pin.sym} 1780 -500 0 0 {name=l51 lab=vbpc}
 C {devices/lab_pin.sym} 1820 -500 0 1 {name=l52 lab=vdd}
-T {cascode bias diode fed by MC, a narrow unit at about 2.4 times the units' current density. The cascode sources then sit one Vsg of MPB, less the cascode's own Vsg, below vdd, which holds the units 40 to 113 mV above Vdsat and the cascodes 44 mV or more over the crossings} 1840 -470 0 0 0.2 0.2 {}
+T {cascode bias diode fed by MC, a narrow unit at about 2.4 times the units' current density. The cascode sources then sit one Vsg of MPB, less the cascode's own Vsg, below vdd, which holds the units 40 to 111 mV above Vdsat and the cascodes 43 mV or more over the crossings} 1840 -470 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=M1 L=4 W=7.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l53 lab=dp}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l54 lab=s1}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l55 lab=inp}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l56 lab=tap}
-T {input pair, W/L = 1.9 in moderate inversion (gm/Id 15.6 at tt, 21 at ff and -40 C). Vgs stays near 0.6 V at ss and 125 C, so the tails keep 0.2 V at a 0.78 V input. L = 4 holds the pair's share of the offset sigma to 1.6 mV. Both bodies on tap, in one p-well} 40 30 0 0 0.2 0.2 {}
+T {input pair, W/L = 1.9 in moderate inversion (gm/Id 15.6 at tt, 21 at ff and -40 C). Vgs stays near 0.6 V at ss and 125 C, so the tails keep 0.2 V at a 0.78 V input. L = 4 holds the pair's share of the offset sigma to about 2.6 mV. Both bodies on tap, in one p-well} 40 30 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 0 0 0 {name=M2 L=4 W=7.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1520 -30 0 1 {name=l57 lab=dn}
 C {devices/lab_pin.sym} 1520 30 0 1 {name=l58 lab=s2}
@@ -397,7 +397,7 @@ C {devices/lab_pin.sym} 920 1370 0 1 {name=l271 lab=ym}
 C {devices/lab_pin.sym} 920 1430 0 1 {name=l272 lab=yl}
 C {devices/lab_pin.sym} 880 1400 0 0 {name=l273 lab=ib}
 C {devices/lab_pin.sym} 920 1400 0 1 {name=l274 lab=vss}
-T {low-voltage cascode of the output mirror diode, gate on ib. W = 16 lifts yl, so MN1 keeps 71 mV above Vdsat at ff and 125 C} 940 1430 0 0 0.2 0.2 {}
+T {low-voltage cascode of the output mirror diode, gate on ib. W = 16 lifts yl, so MN1 keeps 95 mV above Vdsat at ff and 125 C} 940 1430 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 1400 0 0 {name=MN2C L=1 W=16 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1220 1370 0 1 {name=l275 lab=out}
 C {devices/lab_pin.sym} 1220 1430 0 1 {name=l276 lab=ol}
@@ -409,7 +409,7 @@ C {devices/lab_pin.sym} 1820 1370 0 1 {name=l279 lab=vdd}
 C {devices/lab_pin.sym} 1820 1430 0 1 {name=l280 lab=vdd}
 C {devices/lab_pin.sym} 1780 1400 0 0 {name=l281 lab=s1}
 C {devices/lab_pin.sym} 1820 1400 0 1 {name=l282 lab=vdd}
-T {lead for the mirror poles: gate capacitance from s1 to vdd beside half of Rs adds a zero that cancels most of the 2.5 degrees that the mirrors lag at 1 MHz. A MOS capacitor, not MIM, because the lag goes as gate capacitance over gm and so does this lead once the trim has set Rs, which leaves -0.6 to +0.7 degrees over the crossings} 1840 1430 0 0 0.2 0.2 {}
+T {lead for the mirror poles: gate capacitance from s1 to vdd beside half of Rs adds a zero that cancels most of the 2.5 degrees that the mirrors lag at 1 MHz. A MOS capacitor, not MIM, because the lag goes as gate capacitance over gm and so does this lead once the trim has set Rs, which leaves a lead of 0.64 to a lag of 0.58 degrees over the crossings} 1840 1430 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2100 1400 0 0 {name=MCD2 L=10 W=13.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2120 1370 0 1 {name=l283 lab=vdd}
 C {devices/lab_pin.sym} 2120 1430 0 1 {name=l284 lab=vdd}
