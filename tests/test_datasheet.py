@@ -308,3 +308,24 @@ def test_failed_plot_replaces_nothing(waves, tmp_path):
     assert "expected two numbers" in result.stderr
     assert (figures / "startup.png").read_bytes() == before
     assert sorted(path.name for path in figures.iterdir()) == ["noise_density.png", "startup.png"]
+
+
+# Places in values.csv
+
+@pytest.mark.parametrize("where, corner, sample, statistic", [
+    ("tt temp=-40 sample 3", "tt", "3", None),
+    ("ff_hot", "ff_hot", None, None),
+    ("tt, sigma of 20 samples", "tt", None, "sigma"),
+])
+def test_place_reads(where, corner, sample, statistic):
+    match = datasheet.WHERE.match(where)
+    assert match and match.group("corner") == corner
+    assert match.group("sample") == sample and match.group("statistic") == statistic
+
+
+@pytest.mark.parametrize("where", ["tt, sigma of samples", "tt sigma of 20 samples", "tt sample", ""])
+def test_garbled_place_fails(tmp_path, where):
+    values = tmp_path / "values.csv"
+    values.write_text(f"row,where,value,unit,netlist\noffset_sigma,\"{where}\",5.9,mV,schematic\n")
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.read_values(values)

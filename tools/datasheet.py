@@ -34,7 +34,8 @@ POINTER = ("The datasheet, `doc/datasheet.md`, is written from the same sign-off
 
 WHOLE_VERDICTS = ("PASS", "OPEN", "FAIL")
 TABLE_HEADER = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
-WHERE = re.compile(r"^(?P<corner>[A-Za-z]\w*)(?P<settings>(?: [A-Za-z]\w*=[^\s=]+)*)(?: sample (?P<sample>\d+))?$")
+WHERE = re.compile(r"^(?P<corner>[A-Za-z]\w*)(?P<settings>(?: [A-Za-z]\w*=[^\s=]+)*)(?: sample (?P<sample>\d+))?"
+                   r"(?:, (?P<statistic>[a-z]+) of (?P<count>\d+) samples)?$")
 NETLIST_WORDS = {"schematic": "schematic", "layout": "extracted", "model": "model", "configured": "configured"}
 PARASITICS = {"c": "capacitance only", "rc": "resistance and capacitance"}
 

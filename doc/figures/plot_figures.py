@@ -124,6 +124,19 @@ def finish(figure, title, run, path):
         raise DatasheetError(f"{shown(path)} is {size // 1024} kB, over the {LIMIT_KB} kB allowed")
 
 
+def row_window(config, name):
+    """Return the least and greatest limit of a row of the configuration or its includes."""
+    top = datasheet.load_toml(config.path)
+    includes = top.get("include", [])
+    parts = [top] + [datasheet.load_toml(ROOT / part) for part in ([includes] if isinstance(includes, str) else includes)]
+    for spec in (spec for part in parts for spec in part.get("spec", [])):
+        if spec["name"] == name:
+            if "min" not in spec or "max" not in spec:
+                raise DatasheetError(f"row {name} has no min and max to shade")
+            return spec["min"], spec["max"]
+    raise DatasheetError(f"{shown(config.path)} has no row {name}")
+
+
 def corner_label(config, corner):
     settings = config.corners[corner]
     return f"{corner} ({settings['temp']:g} C, {settings['vdd']:g} V)"
@@ -157,17 +170,16 @@ def plot_ac(run, config, path, title):
     whole.set_ylabel("Gain (dB)")
     whole.set_ylim(-45, 3)
     whole.legend(fontsize=7, loc="lower left")
-    cutoff = next(row for row in config.rows if row.name == "cutoff")
+    low, high = row_window(config, "cutoff")
     zoom.set_xlim(0.6, 1.4)
     zoom.set_ylim(-6, 0.5)
-    zoom.axvspan(cutoff.low, cutoff.high, color="0.9", zorder=0)
-    zoom.set_title(f"near -3 dB, shaded {cutoff.low:g} to {cutoff.high:g} MHz", fontsize=8)
+    zoom.axvspan(low, high, color="0.9", zorder=0)
+    zoom.set_title(f"near -3 dB, shaded {low:g} to {high:g} MHz", fontsize=8)
     finish(figure, title, run, path)
 
 
 def plot_cutoff(run, config, path, title):
     values = datasheet.read_values(run.path / "spec" / "values.csv")
-    limits = {row.name: row for row in config.rows}
     temps_needed = (-40.0, 27.0, 125.0)
 
     # Group each row's figures by corner and sample over temperature
@@ -187,7 +199,7 @@ def plot_cutoff(run, config, path, title):
             sample = int(match.group("sample") or 0)
             series.setdefault((row_name, corner), {}).setdefault(sample, {})[temp] = value
 
-    cutoff = limits["cutoff"]
+    low, high = row_window(config, "cutoff")
     figure, axes = new_figure(1, len(PLOT_CORNERS), sharey=True)
     for axis, corner in zip(axes[0], PLOT_CORNERS):
         for row_name, style in (("cutoff", "-"), ("cutoff_untrimmed", "--")):
@@ -206,13 +218,13 @@ def plot_cutoff(run, config, path, title):
                 axis.plot(temps_needed, [points[temp] for temp in temps_needed], style, marker=".",
                           color=COLOURS[corner] if row_name == "cutoff" else "0.55", linewidth=0.7,
                           markersize=3, label=label)
-        axis.axhspan(cutoff.low, cutoff.high, color="0.9", zorder=0)
+        axis.axhspan(low, high, color="0.9", zorder=0)
         axis.set_title(f"{corner}, {len(series[('cutoff', corner)])} samples", fontsize=9)
         axis.set_xticks(temps_needed)
         axis.set_xlabel("Temperature (C)")
         axis.grid(True, linewidth=0.3)
         axis.legend(fontsize=6.5, loc="upper left")
-    axes[0][0].set_ylabel(f"Cutoff (MHz), shaded {cutoff.low:g} to {cutoff.high:g}")
+    axes[0][0].set_ylabel(f"Cutoff (MHz), shaded {low:g} to {high:g}")
     finish(figure, title, run, path)
 
 
@@ -285,11 +297,15 @@ def plot_startup(run, config, path, title):
     times, current = columns(case / "startup_ramp.txt")
     settle = figures_of(case, "settle_pct")
 
-    # Rebuild the supply from the deck's own ramp, since the deck saves only the supply current
-    deck = (case / "run.sp").read_text(errors="replace") if (case / "run.sp").is_file() else ""
+    # Rebuild the supply from the deck's own ramp, since the deck saves only the supply current. A deck
+    # bench leaves run.sp, and the trimmed command leaves the deck of the code it chose.
+    deck_path = case / "run.sp" if (case / "run.sp").is_file() else one_file(case, re.compile(r"startup_code\d+\.sp$"))
+    deck = deck_path.read_text(errors="replace")
+    if (case / "header.spice").is_file():
+        deck = (case / "header.spice").read_text(errors="replace") + deck
     supply, ramp, window = SUPPLY_PARAM.search(deck), RAMP_SOURCE.search(deck), JUDGED_WINDOW.search(deck)
     if not supply or not ramp or not window:
-        raise DatasheetError(f"{shown(case / 'run.sp')}: can't read the supply, its ramp or the judged window")
+        raise DatasheetError(f"{shown(deck_path)}: can't read the supply, its ramp or the judged window")
     vdd, ramp_s = float(supply.group(1)), float(ramp.group(1)) * 1e-6
     start_us, stop_us = float(window.group(1)), float(window.group(2))
     voltage = vdd * numpy.clip(times / ramp_s, 0, 1)
