@@ -36,29 +36,32 @@ The datasheet, `doc/datasheet.md`, is written from the same sign-off run by `mak
 
 <!-- results: written by make datasheet -->
 
-Figures from `signoff run signoff/lpf.toml` on 2026-12-25 09:43 UTC (SIGNOFF PASS), at commit e196a875631e216368f9ff3fd664c81ab9797e8b.
+Figures from `signoff run signoff/lpf.toml` on 2026-12-25 16:23 UTC (SIGNOFF OPEN), at commit c7064d1ba2c061d51b6fc0407cedc475c6122f5b.
 
-| Row | Limit | Worst figure | Where | Status |
-|---|---|---|---|---|
-| Cutoff after the 27 C trim (`cutoff`) | 0.9 to 1.1 MHz | 0.931 MHz | ss_cold, 125 C, sample 5 | met |
-| Cutoff within 5% (`cutoff_5pct`) | 0.95 to 1.05 MHz | 0.931 MHz | ss_cold, 125 C, sample 5 | missed, stretch |
-| Untrimmed cutoff at code 8 (`cutoff_untrimmed`) | none, reported | 0.6468 to 1.366 MHz | ss_cold, -40 C, sample 6 to ff_hot, -40 C, sample 10 | measured, stretch |
-| Passband peaking (`peaking`) | at most 1 dB | 0.003261 dB | ff_hot, 125 C | met |
-| THD, 100 mV peak at 200 kHz (`thd`) | at most -35 dBc | -50.02 dBc | ss_cold, -40 C | met |
-| THD, 100 mV peak at 200 kHz (`thd_40`) | at most -40 dBc | -50.02 dBc | ss_cold, -40 C | met, stretch |
-| Output noise, 1 kHz to 1 MHz (`noise`) | at most 200 uVrms | 175.2 uVrms | ff_hot, 125 C | met |
-| Bias settling after start-up (`settle`) | at most 5% | 0.002703% | ss_cold, -40 C | met |
-| Supply current (`idd`) | at most 80 uA | 43.75 uA | tt, 27 C | met |
-| Input bound (`input_bound`) | at least 120 mV | 124.6 mV | ff_hot, -40 C | met |
-| Rejection at 4 MHz, tt with mismatch (`function_tt`) | at least 20 dB | 24.65 dB | tt, 27 C, sample 10 | met |
-| Rejection at 4 MHz, every corner (`function`) | at least 15 dB | 20.11 dB | ff_hot, 125 C | met |
-| Overshoot for a 20 mV step (`stability`) | at most 15% | 4.716% | ff_hot, 125 C | met |
-| Model against transistors (`model_agreement`) | at most 3% | 0.1901% | ff_hot, 125 C | met |
-| Trim register bench (`logic_bench`) | at most 0 | 0 | no corner | met |
-| Trim register reset (`logic_reset`) | at most 0 | 0 | no corner | met |
-| Trim register routing (`route`) | at most 0 | 0 | no corner | met |
-| Trim register setup slack (`setup_slack`) | at least 0 ns | 12.64 ns | no corner | met |
-| Trim register hold slack (`hold_slack`) | at least 0 ns | 0.1725 ns | no corner | met |
+| Row | Limit | Worst | Where | Netlist | Status |
+|---|---|---|---|---|---|
+| -3 dB cutoff with the code chosen at 27 C and nominal supply for each sample at its process corner, every mismatch sample, transistors with the extracted bias core (`cutoff`) | at least 0.9, at most 1.1 MHz | 1.0478 MHz | tt temp=-40 sample 3 | schematic OTAs with the extracted core | met on the schematic |
+| -3 dB cutoff within 5% after the 27 C trim, every mismatch sample (`cutoff_5pct`) | at least 0.95, at most 1.05 MHz | 1.0478 MHz | tt temp=-40 sample 3 | schematic OTAs with the extracted core | met on the schematic (stretch) |
+| -3 dB cutoff at the default code 8 over process, mismatch and temperature, reported as the untrimmed spread (`cutoff_untrimmed`) | no limit MHz | 0.94081 MHz | tt temp=-40 sample 1 | schematic OTAs with the extracted core | measured on the schematic (stretch) |
+| passband peaking, transistors (`peaking`) | at most 1 dB | 0.00016783 dB | ss_cold | schematic OTAs with the extracted core | met on the schematic |
+| THD for a 100 mV peak input at 200 kHz, transistors (`thd`) | at most -35 dBc | -47.027 dBc | ss_cold | schematic OTAs with the extracted core | met on the schematic |
+| THD for a 100 mV peak input at 200 kHz, stretch (`thd_40`) | at most -40 dBc | -47.027 dBc | ss_cold | schematic OTAs with the extracted core | met on the schematic (stretch) |
+| output noise from 1 kHz to 1 MHz, estimated from .noise on transistors (`noise`) | at most 200 uVrms | 154.08 uVrms | ff_hot | schematic OTAs with the extracted core | met on the schematic |
+| bias error 20 us after the end of a 10 us supply ramp, against its final value, transistors (`settle`) | at most 5 % | 0.00013852 % | ss_cold | schematic OTAs with the extracted core | met on the schematic |
+| supply current after start-up, taken from the transient, transistors (`idd`) | at most 80 uA | 49.374 uA | tt | schematic OTAs with the extracted core | met on the schematic |
+| input bound, least of Vs/abs(Hk)max and Is/abs(Yk)max over 0 to 10 MHz, with Vs and Is from OTA sweeps at the corner and temperature after the 27 C trim, model (`input_bound`) | at least 120 mV | 141.94 mV | ff_hot temp=-40 | model (input-limit calculation) on OTA sweeps of schematic OTAs with the extracted core | met on the schematic |
+| whole filter from power-up: gain at 200 kHz over gain at 4 MHz, typical corner with mismatch, transistors (`function_tt`) | at least 20 dB | 23.356 dB | tt sample 7 | schematic OTAs with the extracted core | met on the schematic |
+| whole filter from power-up: gain at 200 kHz over gain at 4 MHz, every corner, transistors (`function`) | at least 15 dB | 19.226 dB | ff_hot | schematic OTAs with the extracted core | met on the schematic |
+| overshoot of the output for a 20 mV input step, transistors (`stability`) | at most 15 % | 4.3693 % | ss_cold | schematic OTAs with the extracted core | met on the schematic |
+| cutoff of the real-number model against the transistors at the same corner and code (`model_agreement`) | at most 3 % | 0.1059 % | ss_cold | real-number model in Icarus against schematic OTAs with the extracted core | met on the schematic |
+| failures of the self-checking trim register bench around the model (`logic_bench`) | at most 0 | 0 | no corner | RTL and real-number model in Icarus | met |
+| outputs of the trim register that are unknown after reset (`logic_reset`) | at most 0 | 0 | no corner | RTL and real-number model in Icarus | met |
+| violations left in the routed trim register (`route`) | at most 0 | 0 | no corner | routed trim register, sky130hd cells | met |
+| worst setup slack of the routed trim register at the slow and fast corners with a 5% derate (`setup_slack`) | at least 0 ns | 12.642 ns | no corner | routed trim register, sky130hd cells | met |
+| worst hold slack of the routed trim register at the slow and fast corners with a 5% derate (`hold_slack`) | at least 0 ns | 0.1725 ns | no corner | routed trim register, sky130hd cells | met |
+| sigma of the DC output offset against the input over 20 mismatch samples, transistors (`offset_sigma`) | at most 5 mV | 5.9945 mV | tt, sigma of 20 samples | schematic OTAs with the extracted core | missed on the schematic |
+| supply rejection at 1 kHz, vout over vdd, reported, transistors (`psr_1k`) | no limit dB | -81.608 dB | tt | schematic OTAs with the extracted core | measured on the schematic (stretch) |
+| supply rejection at 1 MHz, vout over vdd, reported, transistors (`psr_1meg`) | no limit dB | -49.835 dB | tt | schematic OTAs with the extracted core | measured on the schematic (stretch) |
 
 <!-- end of results -->
 
