@@ -48,7 +48,7 @@ k, with vd its input difference:
 The tanh limit has a small-signal slope of exactly Gm and saturates at plus
 or minus Is, so a small signal sees the plain Gm and a large one the OTA's
 full current. The phase term acts on the pair's current, as the mirror
-poles and the lead capacitors do in the OTA, and gives exactly the measured
+poles and the capacitors MCD1 and MCD2 do in the OTA, and gives exactly the measured
 phase at 1 MHz. For a lag, K_k = 0 and tau_k = tan(lag_k)/(2*pi * 1 MHz), a
 single pole. For a lead (a negative lag), tau_k is a pole at 50 MHz and
 K_k tau_k a zero placed so that the term leads by the measured phase at
@@ -58,7 +58,7 @@ would carry it past the limit stops it there.
 
 The common-mode term m_k holds the current that the input common mode
 vc_k drives into the output. The pair's source nodes follow the common mode,
-and the current through their capacitance (mostly the lead capacitors MCD1
+and the current through their capacitance (mostly the capacitors MCD1
 and MCD2) reaches both drains. The output keeps the part that the inverting
 side's extra mirror delays, which grows as f^2 at first. Two low-pass
 sections of time constant t_k give m_k = g_k (s t_k)^2/(1 + s t_k)^2 times
@@ -140,8 +140,8 @@ the transistor circuit of the corner. It first runs the 27 C trim search and
 passes the code it picks as code_ref, then takes the parameters as follows:
 
 * gm from the OTA deck (``benches/ota_limits.sp``) as the magnitude of Gm at
-  1 MHz with the output at AC ground, and lag as its phase there. The lead
-  capacitors lift Gm by about 0.8% between 10 kHz and 1 MHz, and the model
+  1 MHz with the output at AC ground, and lag as its phase there. MCD1 and MCD2
+  lift Gm by about 0.8% between 10 kHz and 1 MHz, and the model
   must be right at the cutoff. The model's Gm at 1 MHz is gm times cos(lag)
   for a lag, which differs from gm by 0.02% at 1.2 degrees, and within
   1e-4 of gm for a lead.

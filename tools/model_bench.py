@@ -69,7 +69,7 @@ def run(runner):
     transistor = runner.cutoff(f"filter_code{code:02d}", code, search=False)
 
     # OTA sweeps at the code and at a second code for the slope. Gm is taken
-    # at 1 MHz with its phase, because the lead capacitors lift it by about
+    # at 1 MHz with its phase, because MCD1 and MCD2 lift it by about
     # 0.8% between 10 kHz and the cutoff.
     otas = run_limits(runner, code, f"ota_limits_code{code:02d}")
     other = code + SLOPE_CODES if code < CODES // 2 else code - SLOPE_CODES

@@ -4,9 +4,9 @@
 import argparse
 import sys
 
-AREAS = ("ad=\"'int((nf+1)/2) * W/nf * 0.29'\" pd=\"'2*int((nf+1)/2) * (W/nf + 0.29)'\" "
-         "as=\"'int((nf+2)/2) * W/nf * 0.29'\" ps=\"'2*int((nf+2)/2) * (W/nf + 0.29)'\" "
-         "nrd=\"'0.29 / W'\" nrs=\"'0.29 / W'\" sa=0 sb=0 sd=0")
+from lpf_rtrim import BIT_UNITS, FIXED_UNITS, MOS_AREAS
+from lpf_rtrim import Sheet as LeafSheet
+
 PORTS = ["vdd", "vss", "ib", "inp", "inn", "out", "trim0", "trim1", "trim2", "trim3"]
 
 # Sizes (W, L, nf) in um
@@ -23,8 +23,10 @@ OUTPUT_CASCODE = (16, 1, 4)
 LEAD = (13.5, 10, 1)
 SWITCH = (20, 0.15, 4)
 STRIP = (1.41, 5.1)
-FIXED_STRIPS = 10
-BIT_STRIPS = [1, 2, 4, 8]
+
+# Rs copies the trim ladder strip for strip
+FIXED_STRIPS = FIXED_UNITS
+BIT_STRIPS = BIT_UNITS
 
 # Estimated loads until the OTA is drawn
 WIRE = "10f"
@@ -90,17 +92,9 @@ REASONS = {
 }
 
 
-class Sheet:
-    def __init__(self):
-        self.lines = ["v {xschem version=3.4.5 file_version=1.2}", "G {}", "K {}", "V {}", "S {}", "E {}"]
-        self.label = 0
-
-    def text(self, words, x, y, size=0.2):
-        self.lines.append(f"T {{{words}}} {x} {y} 0 0 {size} {size} {{}}")
-
+class Sheet(LeafSheet):
     def pin(self, x, y, net, flip=1):
-        self.label += 1
-        self.lines.append(f"C {{devices/lab_pin.sym}} {x} {y} 0 {flip} {{name=l{self.label} lab={net}}}")
+        super().pin(x, y, flip, net)
 
     def port(self, index, net, x, y):
         self.lines.append(f"C {{devices/iopin.sym}} {x} {y} 0 0 {{name=p{index} lab={net}}}")
@@ -108,7 +102,7 @@ class Sheet:
     def mos(self, name, model, x, y, drain, gate, source, body, size):
         width, length, fingers = size
         self.lines.append(f"C {{sky130_fd_pr/{model}.sym}} {x} {y} 0 0 {{name={name} L={length:g} W={width:g} "
-                          f"nf={fingers} mult=1 {AREAS} model={model} spiceprefix=X}}")
+                          f"nf={fingers} mult=1 {MOS_AREAS} model={model} spiceprefix=X}}")
         top, bottom = (source, drain) if model.startswith("p") else (drain, source)
         self.pin(x + 20, y - 30, top)
         self.pin(x + 20, y + 30, bottom)
