@@ -19,10 +19,11 @@ tran 5n 50u uic
 meas tran pass_pp pp v(vout) from=40u to=50u
 set pass_text = "$&pass_pp"
 
-* Stop tone: eight periods to settle, eight to measure
+* Stop tone: eight periods to settle, eight to measure. A 2 ns step puts 125
+* points in a period, which reads the peak within 0.03%.
 alterparam tone=4meg
 reset
-tran 1n 34u uic
+tran 2n 34u uic
 meas tran stop_pp pp v(vout) from=32u to=34u
 
 let rejection_db = 20*log10($pass_text/stop_pp)
