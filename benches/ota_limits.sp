@@ -179,24 +179,25 @@ end
 
 * Output swing about 0.9 V with the pair switched, one OTA at a time.
 * Sweeps stop short of both rails, so a swing that reaches the end of its
-* sweep is read as the sweep's span.
+* sweep is read as the sweep's span. The 90% point is interpolated between
+* the 10 mV steps, and each step needs gmin stepping with the pair switched.
 alter vcm1 dc = 0.9
 alter vcm2 dc = 0.9
 alter vinp1 dc = 0.4
 alter vinn1 dc = 0.4
 alter vinp2 dc = 0.4
 alter vinn2 dc = 0.4
-dc vout1 0.9 1.55 0.005
+dc vout1 0.9 1.55 0.01
 wrdata swing_source_xota1.txt i(vout1)
-dc vout2 0.9 1.55 0.005
+dc vout2 0.9 1.55 0.01
 wrdata swing_source_xota2.txt i(vout2)
 alter vinp1 dc = -0.4
 alter vinn1 dc = -0.4
 alter vinp2 dc = -0.4
 alter vinn2 dc = -0.4
-dc vout1 0.9 0.1 -0.005
+dc vout1 0.9 0.1 -0.01
 wrdata swing_sink_xota1.txt i(vout1)
-dc vout2 0.9 0.1 -0.005
+dc vout2 0.9 0.1 -0.01
 wrdata swing_sink_xota2.txt i(vout2)
 .endc
 .end

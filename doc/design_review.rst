@@ -260,10 +260,11 @@ mode, which are not built yet, and are listed in ``signoff/pending``.
      - The OTA schematic had no wire loads and no well diodes.
      - Medium
      - ``xschem/lpf_ota.py`` puts 10 fF on each inner net, 2 fF on each
-       strap between strips, and 20 fF and 16 fF of p-well junction on the
-       tap and on ibl. The kit's well diode model does not converge in this
-       circuit, so the junctions are capacitors (``kit_well_diode`` in
-       ``signoff/pending``).
+       strap between strips, and 82 fF and 67 fF of p-well junction on the
+       tap and on ibl, worked out from the kit's pw2dn diode at the planned
+       well outlines. The diode itself stops the operating point in the
+       kit's combined model set, so the junctions are capacitors
+       (``kit_well_diode`` in ``signoff/pending``).
      - The OTA netlist holds them, and every bench of the sign-off run,
        the ac and model benches included, ran with them.
    * - DR-20

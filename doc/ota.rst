@@ -52,13 +52,16 @@ drives the tails and the cascode bias sink MC, and the top of the stack
 biases MN1C and MN2C. MC feeds the bias diode MPB, which sets vbpc.
 
 Until the OTA is drawn, its schematic carries estimated parasitics: 10 fF of
-wire on each inner net, 2 fF on each strap between strips, 20 fF of p-well
-junction on the tap and 16 fF on ibl (the isolated p-wells of the pair and of
-MBC). The well junctions are plain capacitors, because the kit's p-well to
-deep n-well diode model scales its series resistance with area in a way that
-stops the operating point from converging (a copy of the model with no series
-resistance converges). That fault is listed as ``kit_well_diode`` in
-``signoff/pending``.
+wire on each inner net, 2 fF on each strap between strips, and the p-well to
+deep n-well junctions of the isolated p-wells of the pair (82 fF on tap) and
+of MBC (67 fF on ibl), to vdd. The junctions are the capacitance of the
+kit's pw2dn diode at the planned well outlines (250 um2 with 64 um of edge,
+and 196 um2 with 56 um), worked out with the ngspice model set at the
+diodes' reverse bias at 1.62 V. They are plain capacitors, because the
+diode in the kit's combined model set, which the sign-off simulates, has a
+series resistance of 900e-12 Ohm over its area. That conductance stops the
+operating point from converging, and the fault is listed as
+``kit_well_diode`` in ``signoff/pending``.
 
 ``xschem/lpf_ota.py`` writes ``xschem/lpf_ota.sch`` from its size table and
 the sizing reason of each device. Change the sizes there and run it again.

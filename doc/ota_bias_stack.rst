@@ -25,3 +25,7 @@ MBC is L = 2 and W = 40 in its own p-well with its body on its source, so
 ib is 1.12 V at ss_cold (1.14 V at code 15), 0.98 V at tt and 0.79 V at
 ff_hot. MN1C and MN2C were widened to L = 1 and W = 8 so that MN1 and MN2
 keep 71 mV of saturation margin at ff_hot.
+
+These sizes belong to the plain-pair OTA. The degenerated OTA that replaced
+it keeps its own sizes and their reasons in its schematic (see the note OTA
+operating point).

@@ -24,3 +24,7 @@ Fix
 MN1 and MN2 are L = 2 and W = 2, which gives 0.62% of cutoff sigma and
 still leaves 53 MHz at ff_hot. W = 3 at L = 2 did not lower the output
 noise (161 against 162 uVrms at tt).
+
+These sizes belong to the plain-pair OTA. The degenerated OTA that replaced
+it keeps its own sizes and their reasons in its schematic (see the note OTA
+operating point).

@@ -31,3 +31,7 @@ Fix
 
 None. The pair keeps L = 2 and W = 0.7 without a cascode, and its share of
 the supply sensitivity is recorded in the OTA operating point note.
+
+These sizes belong to the plain-pair OTA. The degenerated OTA that replaced
+it keeps its own sizes and their reasons in its schematic (see the note OTA
+operating point).
