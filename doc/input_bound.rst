@@ -46,9 +46,10 @@ Is                     output at 0.9 V, each input stepped away from the common
                        least of the sourced and sunk current over common mode
                        0.78, 0.90 and 1.02 V
 Vs                     pair switched by 0.8 V at 0.9 V common mode, output swept
-                       from 0.9 V to 1.55 V and to 0.1 V, the excursion at which
-                       the current falls to 90% of its value at 0.9 V, the lesser
-                       of the two. A swing that reaches the end of its sweep is
+                       from 0.9 V to 1.55 V and to 0.1 V in 10 mV steps, the
+                       excursion at which the current falls to 90% of its value
+                       at 0.9 V, interpolated between steps, the lesser of the
+                       two. A swing that reaches the end of its sweep is
                        taken as the sweep's span (0.65 V), a lower bound
 Gm                     10 kHz, output at AC ground
 gm/Id                  input device M1 at 0.9 V common mode, printed as

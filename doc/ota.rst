@@ -140,7 +140,7 @@ Supply current at tt, code 9                      49.4 uA (budget 50)         ``
 Supply current at tt, code 15                     116.2 uA                    ``startup_code``
 THD, 100 mV at 200 kHz                            -49.1 / -47.0 / -49.5 dBc   ``thd``, tt / ss_cold / ff_hot
 Step overshoot                                    4.3 / 4.4 / 4.1%            ``step``, tt / ss_cold / ff_hot
-Rejection at 4 MHz                                23.7 / 28.1 / 19.2 dB       ``func``, tt / ss_cold / ff_hot
+Rejection at 4 MHz                                23.7 / 28.2 / 19.2 dB       ``func``, tt / ss_cold / ff_hot
 Input bound, least                                141.9 mV                    ``swing``, ff_hot and -40 C
 ================================================  ==========================  ============================
 
