@@ -36,7 +36,7 @@ The datasheet, `doc/datasheet.md`, is written from the same sign-off run by `mak
 
 <!-- results: written by make datasheet -->
 
-Figures from `signoff run signoff/lpf.toml` on 2026-12-25 16:23 UTC (SIGNOFF OPEN), at commit c7064d1ba2c061d51b6fc0407cedc475c6122f5b.
+Figures from `signoff run signoff/lpf.toml` on 2026-12-25 17:56 UTC (SIGNOFF OPEN), at commit 1585c8ec1bd36248288197570136932e9335cee5.
 
 | Row | Limit | Worst | Where | Netlist | Status |
 |---|---|---|---|---|---|
@@ -50,8 +50,8 @@ Figures from `signoff run signoff/lpf.toml` on 2026-12-25 16:23 UTC (SIGNOFF OPE
 | bias error 20 us after the end of a 10 us supply ramp, against its final value, transistors (`settle`) | at most 5 % | 0.00013852 % | ss_cold | schematic OTAs with the extracted core | met on the schematic |
 | supply current after start-up, taken from the transient, transistors (`idd`) | at most 80 uA | 49.374 uA | tt | schematic OTAs with the extracted core | met on the schematic |
 | input bound, least of Vs/abs(Hk)max and Is/abs(Yk)max over 0 to 10 MHz, with Vs and Is from OTA sweeps at the corner and temperature after the 27 C trim, model (`input_bound`) | at least 120 mV | 141.94 mV | ff_hot temp=-40 | model (input-limit calculation) on OTA sweeps of schematic OTAs with the extracted core | met on the schematic |
-| whole filter from power-up: gain at 200 kHz over gain at 4 MHz, typical corner with mismatch, transistors (`function_tt`) | at least 20 dB | 23.356 dB | tt sample 7 | schematic OTAs with the extracted core | met on the schematic |
-| whole filter from power-up: gain at 200 kHz over gain at 4 MHz, every corner, transistors (`function`) | at least 15 dB | 19.226 dB | ff_hot | schematic OTAs with the extracted core | met on the schematic |
+| whole filter from power-up: gain at 200 kHz over gain at 4 MHz, typical corner with mismatch, transistors (`function_tt`) | at least 20 dB | 23.359 dB | tt sample 7 | schematic OTAs with the extracted core | met on the schematic |
+| whole filter from power-up: gain at 200 kHz over gain at 4 MHz, every corner, transistors (`function`) | at least 15 dB | 19.228 dB | ff_hot | schematic OTAs with the extracted core | met on the schematic |
 | overshoot of the output for a 20 mV input step, transistors (`stability`) | at most 15 % | 4.3693 % | ss_cold | schematic OTAs with the extracted core | met on the schematic |
 | cutoff of the real-number model against the transistors at the same corner and code (`model_agreement`) | at most 3 % | 0.1059 % | ss_cold | real-number model in Icarus against schematic OTAs with the extracted core | met on the schematic |
 | failures of the self-checking trim register bench around the model (`logic_bench`) | at most 0 | 0 | no corner | RTL and real-number model in Icarus | met |
