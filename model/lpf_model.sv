@@ -117,6 +117,32 @@ module lpf_model #(
         return is * $tanh(gm * vd / is);
     endfunction
 
+    // Output current of one OTA and the time derivatives of its three states:
+    // the lagged pair current i, and the common mode after one (a) and two (b)
+    // low-pass sections, so that mode - 2 a + b is the twice high-passed
+    // common mode. A zero time constant leaves its term algebraic or off.
+    task automatic ota_current(
+        input  real pair, input real mode, input real i_now, input real a_now, input real b_now,
+        input  real tau, input real k, input real tcm, input real gcm_hf,
+        output real out, output real di, output real da, output real db
+    );
+        if (tau > 0.0) begin
+            out = k * pair + (1.0 - k) * i_now;
+            di = (pair - i_now) / tau;
+        end else begin
+            out = pair;
+            di = 0.0;
+        end
+        if (tcm > 0.0) begin
+            da = (mode - a_now) / tcm;
+            db = (a_now - b_now) / tcm;
+        end else begin
+            da = 0.0;
+            db = 0.0;
+        end
+        out += gcm_hf * (mode - 2.0 * a_now + b_now);
+    endtask
+
     // Time derivatives of the eight states
     task automatic derivatives(
         input  real vin_now, input real n1_now, input real vout_now, input real i1_now, input real i2_now,
@@ -124,48 +150,12 @@ module lpf_model #(
         output real dn1, output real dvout, output real di1, output real di2,
         output real dm1a, output real dm1b, output real dm2a, output real dm2b
     );
-        real pair1, pair2, out1, out2, mode1, mode2;
+        real out1, out2;
 
-        pair1 = pair_current(gm1_now, is1, vin_now - vout_now);
-        pair2 = pair_current(gm2_now, is2, n1_now - vout_now);
-
-        // Common mode through two low-pass sections; mode - 2 a + b is the
-        // twice high-passed common mode
-        mode1 = 0.5 * (vin_now + vout_now) - vcm;
-        mode2 = 0.5 * (n1_now + vout_now) - vcm;
-        if (TCM1 > 0.0) begin
-            dm1a = (mode1 - m1a_now) / TCM1;
-            dm1b = (m1a_now - m1b_now) / TCM1;
-        end else begin
-            dm1a = 0.0;
-            dm1b = 0.0;
-        end
-        if (TCM2 > 0.0) begin
-            dm2a = (mode2 - m2a_now) / TCM2;
-            dm2b = (m2a_now - m2b_now) / TCM2;
-        end else begin
-            dm2a = 0.0;
-            dm2b = 0.0;
-        end
-
-        // A zero lag leaves the current algebraic
-        if (TAU1 > 0.0) begin
-            out1 = K1 * pair1 + (1.0 - K1) * i1_now;
-            di1 = (pair1 - i1_now) / TAU1;
-        end else begin
-            out1 = pair1;
-            di1 = 0.0;
-        end
-        if (TAU2 > 0.0) begin
-            out2 = K2 * pair2 + (1.0 - K2) * i2_now;
-            di2 = (pair2 - i2_now) / TAU2;
-        end else begin
-            out2 = pair2;
-            di2 = 0.0;
-        end
-
-        out1 += GCM_HF1 * (mode1 - 2.0 * m1a_now + m1b_now);
-        out2 += GCM_HF2 * (mode2 - 2.0 * m2a_now + m2b_now);
+        ota_current(pair_current(gm1_now, is1, vin_now - vout_now), 0.5 * (vin_now + vout_now) - vcm,
+                    i1_now, m1a_now, m1b_now, TAU1, K1, TCM1, GCM_HF1, out1, di1, dm1a, dm1b);
+        ota_current(pair_current(gm2_now, is2, n1_now - vout_now), 0.5 * (n1_now + vout_now) - vcm,
+                    i2_now, m2a_now, m2b_now, TAU2, K2, TCM2, GCM_HF2, out2, di2, dm2a, dm2b);
 
         dn1 = (out1 - go1 * (n1_now - vcm)) / CN1;
         dvout = (out2 - go2 * (vout_now - vcm)) / CN2;
