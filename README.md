@@ -69,7 +69,7 @@ The drawn core is signed off on its own by `signoff run signoff/lpf_bias_core.to
 
 The search picks code 9 at tt, 12 at ss_cold and 4 at ff_hot for every sample, so no sample stops near either end of the range. Design figures that are not rows of the specification, and the items that are still open (the output offset, the reference current's mismatch, the output swing at 125 C, the supply current over the tt seeds, the kit's well diode, the second phase with the area of the macro), are recorded in the notes under `doc/` and listed in `signoff/pending`. The records of `make mc`, `make sigma`, `make steps`, `make drift` and `make crossings` are in the notes on corners and mismatch, the trim range, the cutoff drift and the crossings.
 
-The whole sign-off of both configurations, as `.ci/run` runs it, took 12 min of wall time on this machine's 8 cores (`nproc`) on 2026-12-25: 8 min for the rows of `signoff/lpf.toml` and 4 min for its three planted faults. The whole of `.ci/run` on a clean clone with an empty HOME, with both sign-off runs, the four planted faults and the tests, took 13 min 2 s on the same day. `signoff/lpf.toml` ends in SIGNOFF OPEN, because the output offset row of the project's own is missed and listed in `signoff/pending`, and `signoff/lpf_bias_core.toml` in SIGNOFF PASS. Only SIGNOFF PASS is signed off.
+The whole sign-off of both configurations, as `.ci/run` runs it, took 11 min of wall time on this machine's 8 cores (`nproc`) on 2026-12-25: 7 min for the rows of `signoff/lpf.toml` and 4 min for its three planted faults. The whole of `.ci/run` on a clean clone with an empty HOME, with both sign-off runs, the four planted faults and the tests, took 12 min 9 s on the same day, and gave the same figures as the run that the results above come from. `signoff/lpf.toml` ends in SIGNOFF OPEN, because the output offset row of the project's own is missed and listed in `signoff/pending`, and `signoff/lpf_bias_core.toml` in SIGNOFF PASS. Only SIGNOFF PASS is signed off.
 
 ## Setting up and running
 
