@@ -320,3 +320,9 @@ mode, which are not built yet, and are listed in ``signoff/pending``.
        the variance, and three attempts to shrink it cost the second pole
        or the headroom, so the row is open in ``signoff/pending``. Supply
        rejection -81.6 dB at 1 kHz and -49.8 dB at 1 MHz at tt.
+   * - Untrimmed spread
+     - The results gave the untrimmed cutoff, which has no limit, as one
+       worst figure, the first measured.
+     - Medium
+     - The results give its lowest and highest figures with their places.
+     - ``tests/test_datasheet.py`` and the sign-off run's results.

@@ -88,9 +88,40 @@ def test_known_rows(case):
     assert row_line(text, "input_bound").endswith("| at least 120 mV |  |  |  | not measured |")
 
 
+SPAN = ("| no limit | 0.647 to 0.88 MHz | lowest at ss_cold temp=-40 sample 2, "
+        "highest at tt temp=-40 sample 1 |")
+
+
 def test_row_with_no_limit_gives_its_span(case):
+    # The command's Worst column holds the first figure, 0.88 MHz, which is the highest here
     assert generate(case).returncode == 0
-    assert "| no limit MHz | 0.88 MHz | tt temp=-40 sample 1 |" in row_line(written(case), "cutoff_untrimmed")
+    text = written(case)
+    assert SPAN in row_line(text, "cutoff_untrimmed")
+    assert datasheet.FIGURES_TEXT in text
+    assert SPAN in row_line((case / "README.md").read_text(), "cutoff_untrimmed")
+
+
+def test_span_in_either_order(case):
+    values = case / "whole" / "spec" / "values.csv"
+    header, *lines = values.read_text().splitlines()
+    values.write_text("\n".join([header] + lines[::-1]) + "\n")
+    assert generate(case).returncode == 0
+    assert SPAN in row_line(written(case), "cutoff_untrimmed")
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_span_of_negative_figures(order):
+    values = [("psr_1k", "tt sample 1", -81.6, "dB", "schematic"),
+              ("psr_1k", "tt sample 2", -49.8, "dB", "schematic"),
+              ("thd", "tt", -20.0, "dBc", "schematic")][::order]
+    assert datasheet.span_of("psr_1k", values) == ((-81.6, "tt sample 1"), (-49.8, "tt sample 2"))
+    assert datasheet.reported_text("psr_1k", values) == (
+        "-81.6 to -49.8", "lowest at tt sample 1, highest at tt sample 2")
+
+
+def test_reported_row_with_one_figure():
+    values = [("psr_1k", "tt", -81.608, "dB", "schematic")]
+    assert datasheet.reported_text("psr_1k", values) == ("-81.608", "tt")
 
 
 def test_table_is_taken_as_it_stands(case):
@@ -136,7 +167,7 @@ def test_readme_between_markers(case):
     assert before == "# case\n\nText above the results.\n\n" + datasheet.POINTER + "\n\n"
     assert after == "\n\nText below the results.\n"
     assert "0.5 MHz" not in inside
-    assert "| Row | Limit | Worst | Where | Netlist | Status |" in inside
+    assert "| Row | Limit | Figure | Where | Netlist | Status |" in inside
     assert ("| cutoff after the trim (`cutoff`) | at least 0.9, at most 1.1 MHz | 0.931 MHz | ss_cold temp=125 sample 2 "
             "| schematic OTAs with the extracted core | met on the schematic |") in inside
 
@@ -212,6 +243,13 @@ def test_garbled_table_header(case):
 def test_row_of_another_configuration(case):
     edit(case / "whole" / "spec" / "table.md", "| THD |", "| distortion |")
     assert "table.md row 'distortion' is no row of" in failure(case)
+
+
+def test_reported_row_without_figures(case):
+    values = case / "whole" / "spec" / "values.csv"
+    values.write_text("".join(line for line in values.read_text().splitlines(keepends=True)
+                              if not line.startswith("cutoff_untrimmed,")))
+    assert "values.csv has no figure of the reported row cutoff_untrimmed" in failure(case)
 
 
 def test_garbled_pending_line(case):

@@ -30,7 +30,10 @@ TRIM_BENCH = "trim"
 START_MARKER = "<!-- results: written by make datasheet -->"
 END_MARKER = "<!-- end of results -->"
 POINTER = ("The datasheet, `doc/datasheet.md`, is written from the same sign-off run by `make datasheet` "
-           "and gives every row with its netlist, where its worst figure lies and the run that made it.")
+           "and gives every row with its netlist, where its figures lie and the run that made it.")
+RESULTS_HEADER = ["Row", "Limit", "Figure", "Where", "Netlist", "Status"]
+FIGURES_TEXT = ("A row with a limit gives its worst figure and where it lies. A row with no limit is reported, "
+                "and gives its lowest and highest figures in the run and where each lies.")
 
 WHOLE_VERDICTS = ("PASS", "OPEN", "FAIL")
 TABLE_HEADER = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
@@ -102,6 +105,7 @@ class Config:
     name: str
     corners: dict
     benches: dict  # (row name, bench) by the row's name and by its about text
+    reported: set  # names of the rows with no limit
     parasitics: dict
     cornerless: dict
 
@@ -123,16 +127,18 @@ def read_config(path):
     includes = top.get("include", [])
     parts = [top] + [load_toml(ROOT / name) for name in ([includes] if isinstance(includes, str) else includes)]
     corners = {corner["name"]: corner for part in parts for corner in part.get("corner", [])}
-    benches = {}
+    benches, reported = {}, set()
     for spec in (spec for part in parts for spec in part.get("spec", [])):
         row = (spec["name"], spec.get("figure", "").split(".", 1)[0])
         benches[spec["name"]] = benches[spec.get("about", spec["name"])] = row
+        if "min" not in spec and "max" not in spec:
+            reported.add(spec["name"])
     if not corners:
         raise DatasheetError(f"{shown(path)}: no [[corner]] in the configuration or its includes")
     parasitics = {cell["name"]: cell.get("parasitics", "c") for cell in top.get("cell", []) if cell.get("layout")}
     cornerless = {bench["name"]: bench["no_corners"] for bench in top.get("bench", []) if bench.get("no_corners")}
     return Config(path=path, name=top.get("name", path.stem), corners=corners, benches=benches,
-                  parasitics=parasitics, cornerless=cornerless)
+                  reported=reported, parasitics=parasitics, cornerless=cornerless)
 
 
 def read_pending(path):
@@ -322,14 +328,36 @@ def source_text(entry, config, run):
     return netlist_phrase(run.cells)
 
 
-def results_lines(entries, config, run):
+def span_of(name, values):
+    """Return the lowest and highest figures of a row, each as (value, place), or None if it has none."""
+    found = [(value, where) for row, where, value, _, _ in values if row == name]
+    if not found:
+        return None
+    return min(found, key=lambda item: item[0]), max(found, key=lambda item: item[0])
+
+
+def reported_text(name, values):
+    """Return the figure and place of a row with no limit, as its lowest and highest figures."""
+    span = span_of(name, values)
+    if span is None:
+        raise DatasheetError(f"values.csv has no figure of the reported row {name}")
+    (low, low_where), (high, high_where) = span
+    if low == high and low_where == high_where:
+        return f"{low:.5g}", low_where
+    return f"{low:.5g} to {high:.5g}", f"lowest at {low_where}, highest at {high_where}"
+
+
+def results_lines(entries, config, run, values):
     lines = []
     for entry in entries:
         unit = entry["Unit"]
         figure = entry["Worst"] or (f"{entry['Least']} to {entry['Greatest']}" if entry["Least"] else "")
         name, bench = row_of(entry, config)
         where = "no corner" if bench in config.cornerless else entry["Where"]
-        lines.append([f"{entry['Row']} (`{name}`)", f"{entry['Limit']} {unit}".strip(), f"{figure} {unit}".strip() if figure else "",
+        if name in config.reported and figure:
+            figure, where = reported_text(name, values)
+        limit = entry["Limit"] if name in config.reported else f"{entry['Limit']} {unit}".strip()
+        lines.append([f"{entry['Row']} (`{name}`)", limit, f"{figure} {unit}".strip() if figure else "",
                       where, source_text(entry, config, run), entry["Status"]])
     return lines
 
@@ -347,7 +375,8 @@ def provenance_text(run, commit, config):
             f"folder records no date. The datasheet was written at commit {commit} with no local changes to "
             f"tracked files, and those two facts are all that were compared to take the run as current: the run "
             f"folder records no commit. The run simulates {' and '.join(parts)}. The table gives the command's "
-            f"own table.md as it stands, with the netlist of each row beside it.")
+            f"own table.md as it stands, with the netlist of each row beside it, but for a reported row, whose "
+            f"lowest and highest figures and their places are read from the run's values.csv.")
 
 
 def codes_text(codes, config):
@@ -406,7 +435,7 @@ def check_figures(folder, run):
         raise DatasheetError(f"{shown(folder / LAYOUT_FIGURE[0])}: no such file, run make layout-png")
 
 
-def datasheet_text(config, run, commit, entries, codes, pending, figures_link):
+def datasheet_text(config, run, commit, entries, values, codes, pending, figures_link):
     blocks = [
         f"<!-- Written by make datasheet ({GENERATOR}) from the sign-off run in {shown(run.path)}. "
         f"Edit the generator, not this file. -->",
@@ -426,7 +455,8 @@ def datasheet_text(config, run, commit, entries, codes, pending, figures_link):
         codes_text(codes, config),
         "## Results",
         provenance_text(run, commit, config),
-        table(["Row", "Limit", "Worst", "Where", "Netlist", "Status"], results_lines(entries, config, run)),
+        FIGURES_TEXT,
+        table(RESULTS_HEADER, results_lines(entries, config, run, values)),
         "A stretch row gates nothing. A pending row is listed in `signoff/pending` below.",
         "## Plots",
         "`make figures` draws these plots from the same run, and each names the run and its netlists underneath.",
@@ -441,11 +471,11 @@ def datasheet_text(config, run, commit, entries, codes, pending, figures_link):
     return "\n\n".join(blocks) + "\n"
 
 
-def readme_block(config, run, commit, entries):
+def readme_block(config, run, commit, entries, values):
     return "\n\n".join([
         START_MARKER,
-        f"Figures from `{run.command}` on {run.date} ({run.verdict}), at commit {commit}.",
-        table(["Row", "Limit", "Worst", "Where", "Netlist", "Status"], results_lines(entries, config, run)),
+        f"Figures from `{run.command}` on {run.date} ({run.verdict}), at commit {commit}. {FIGURES_TEXT}",
+        table(RESULTS_HEADER, results_lines(entries, config, run, values)),
         END_MARKER,
     ])
 
@@ -484,6 +514,7 @@ def main(argv=None):
         run = describe_run(arguments.run, config)
         progress(f"reading {shown(run.path)}, made by {run.command} on {run.date}")
         entries = read_table(run.path / "spec" / "table.md")
+        values = read_values(run.path / "spec" / "values.csv")
         pending = read_pending(arguments.pending)
         codes = read_trim_codes(run.path)
         check_figures(arguments.figures, run)
@@ -492,11 +523,11 @@ def main(argv=None):
         # Write the datasheet and the README's results
         output = Path(arguments.output)
         link = Path(os.path.relpath(Path(arguments.figures).resolve(), output.resolve().parent)).as_posix()
-        text = datasheet_text(config, run, commit, entries, codes, pending, link)
+        text = datasheet_text(config, run, commit, entries, values, codes, pending, link)
         readme = Path(arguments.readme)
         if not readme.is_file():
             raise DatasheetError(f"{shown(readme)}: no such file")
-        new_readme = updated_readme(readme.read_text(), readme_block(config, run, commit, entries))
+        new_readme = updated_readme(readme.read_text(), readme_block(config, run, commit, entries, values))
     except DatasheetError as error:
         print(f"datasheet: error: {error}", file=sys.stderr)
         return 1

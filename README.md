@@ -30,9 +30,9 @@ Each OTA takes the trim bits too, for the degeneration ladder of its input pair.
 
 ## Results
 
-The figures below come from one whole sign-off run, `signoff run signoff/lpf.toml` on 2026-12-25, at the three corners (tt at 27 C and 1.8 V, ss_cold at -40 C and 1.62 V, ff_hot at 125 C and 1.98 V). Every filter bench simulates the drawn bias core as extracted by that run (capacitance only) around the schematic netlists of the OTAs and the capacitors, so each figure comes from the extracted core with schematic OTAs. Each is the worst over the corners, temperatures and mismatch samples that its row covers. The cutoff rows carry ten fixed mismatch samples at every corner and at -40, 27 and 125 C, and every sample is trimmed by its own 27 C code search. The ac, thd, noise and step benches run at the code that the search picks for the corner. The input bound comes from the model, the input-limit calculation on OTA sweeps at each corner and temperature, and the model row compares the real-number model with the transistor filter at the same corner and code.
+The figures below come from one whole sign-off run, `signoff run signoff/lpf.toml` on 2026-12-25, at the three corners (tt at 27 C and 1.8 V, ss_cold at -40 C and 1.62 V, ff_hot at 125 C and 1.98 V). Every filter bench simulates the drawn bias core as extracted by that run (capacitance only) around the schematic netlists of the OTAs and the capacitors, so each figure comes from the extracted core with schematic OTAs. A row with a limit gives its worst figure over the corners, temperatures and mismatch samples that it covers. A row with no limit, such as the untrimmed cutoff at the default code 8, gives its lowest and highest figures and where each lies. The cutoff rows carry ten fixed mismatch samples at every corner and at -40, 27 and 125 C, and every sample is trimmed by its own 27 C code search. The ac, thd, noise and step benches run at the code that the search picks for the corner, and the func bench of the two function rows runs at the default code 8. The input bound comes from the model, the input-limit calculation on OTA sweeps at each corner and temperature, and the model row compares the real-number model with the transistor filter at the same corner and code.
 
-The datasheet, `doc/datasheet.md`, is written from the same sign-off run by `make datasheet` and gives every row with its netlist, where its worst figure lies and the run that made it.
+The datasheet, `doc/datasheet.md`, is written from the same sign-off run by `make datasheet` and gives every row with its netlist, where its figures lie and the run that made it.
 
 <!-- results: written by make datasheet -->
 
