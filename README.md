@@ -30,19 +30,19 @@ Each OTA takes the trim bits too, for the degeneration ladder of its input pair.
 
 ## Results
 
-The figures below come from one whole sign-off run, `signoff run signoff/lpf.toml` on 2026-12-25, at the three corners (tt at 27 C and 1.8 V, ss_cold at -40 C and 1.62 V, ff_hot at 125 C and 1.98 V). Every filter bench simulates the drawn bias core as extracted by that run (capacitance only) around the schematic netlists of the OTAs and the capacitors, so each figure comes from the extracted core with schematic OTAs. A row with a limit gives its worst figure over the corners, temperatures and mismatch samples that it covers. A row with no limit, such as the untrimmed cutoff at the default code 8, gives its lowest and highest figures and where each lies. The cutoff rows carry ten fixed mismatch samples at every corner and at -40, 27 and 125 C, and every sample is trimmed by its own 27 C code search. The ac, thd, noise and step benches run at the code that the search picks for the corner, and the func bench of the two function rows runs at the default code 8. The input bound comes from the model, the input-limit calculation on OTA sweeps at each corner and temperature, and the model row compares the real-number model with the transistor filter at the same corner and code.
+The figures below come from one whole sign-off run, `signoff run signoff/lpf.toml` on 2026-12-26, at the three corners (tt at 27 C and 1.8 V, ss_cold at -40 C and 1.62 V, ff_hot at 125 C and 1.98 V). Every filter bench simulates the drawn bias core as extracted by that run (capacitance only) around the schematic netlists of the OTAs and the capacitors, so each figure comes from the extracted core with schematic OTAs. The cutoff rows carry ten fixed mismatch samples at every corner and at -40, 27 and 125 C, and every sample is trimmed by its own 27 C code search. The ac, thd, noise and step benches run at the code that the search picks for the corner, and the func bench of the two function rows runs at the default code 8. The input bound comes from the model, the input-limit calculation on OTA sweeps at each corner and temperature, and the model row compares the real-number model with the transistor filter at the same corner and code.
 
 The datasheet, `doc/datasheet.md`, is written from the same sign-off run by `make datasheet` and gives every row with its netlist, where its figures lie and the run that made it.
 
 <!-- results: written by make datasheet -->
 
-Figures from `signoff run signoff/lpf.toml` on 2026-12-25 17:56 UTC (SIGNOFF OPEN), at commit 1585c8ec1bd36248288197570136932e9335cee5.
+Figures from `signoff run signoff/lpf.toml` on 2026-12-26 02:20 UTC (SIGNOFF OPEN), at commit be480f7cece8cea9d6ff9ac7a48df876a22ad257. A row with a limit gives its worst figure and where it lies. A row with no limit is reported, and gives its lowest and highest figures in the run and where each lies.
 
-| Row | Limit | Worst | Where | Netlist | Status |
+| Row | Limit | Figure | Where | Netlist | Status |
 |---|---|---|---|---|---|
 | -3 dB cutoff with the code chosen at 27 C and nominal supply for each sample at its process corner, every mismatch sample, transistors with the extracted bias core (`cutoff`) | at least 0.9, at most 1.1 MHz | 1.0478 MHz | tt temp=-40 sample 3 | schematic OTAs with the extracted core | met on the schematic |
 | -3 dB cutoff within 5% after the 27 C trim, every mismatch sample (`cutoff_5pct`) | at least 0.95, at most 1.05 MHz | 1.0478 MHz | tt temp=-40 sample 3 | schematic OTAs with the extracted core | met on the schematic (stretch) |
-| -3 dB cutoff at the default code 8 over process, mismatch and temperature, reported as the untrimmed spread (`cutoff_untrimmed`) | no limit MHz | 0.94081 MHz | tt temp=-40 sample 1 | schematic OTAs with the extracted core | measured on the schematic (stretch) |
+| -3 dB cutoff at the default code 8 over process, mismatch and temperature, reported as the untrimmed spread (`cutoff_untrimmed`) | no limit | 0.71702 to 1.3111 MHz | lowest at ss_cold temp=125 sample 6, highest at ff_hot temp=-40 sample 3 | schematic OTAs with the extracted core | measured on the schematic (stretch) |
 | passband peaking, transistors (`peaking`) | at most 1 dB | 0.00016783 dB | ss_cold | schematic OTAs with the extracted core | met on the schematic |
 | THD for a 100 mV peak input at 200 kHz, transistors (`thd`) | at most -35 dBc | -47.027 dBc | ss_cold | schematic OTAs with the extracted core | met on the schematic |
 | THD for a 100 mV peak input at 200 kHz, stretch (`thd_40`) | at most -40 dBc | -47.027 dBc | ss_cold | schematic OTAs with the extracted core | met on the schematic (stretch) |
@@ -50,8 +50,8 @@ Figures from `signoff run signoff/lpf.toml` on 2026-12-25 17:56 UTC (SIGNOFF OPE
 | bias error 20 us after the end of a 10 us supply ramp, against its final value, transistors (`settle`) | at most 5 % | 0.00013852 % | ss_cold | schematic OTAs with the extracted core | met on the schematic |
 | supply current after start-up, taken from the transient, transistors (`idd`) | at most 80 uA | 49.374 uA | tt | schematic OTAs with the extracted core | met on the schematic |
 | input bound, least of Vs/abs(Hk)max and Is/abs(Yk)max over 0 to 10 MHz, with Vs and Is from OTA sweeps at the corner and temperature after the 27 C trim, model (`input_bound`) | at least 120 mV | 141.94 mV | ff_hot temp=-40 | model (input-limit calculation) on OTA sweeps of schematic OTAs with the extracted core | met on the schematic |
-| whole filter from power-up: gain at 200 kHz over gain at 4 MHz, typical corner with mismatch, transistors (`function_tt`) | at least 20 dB | 23.359 dB | tt sample 7 | schematic OTAs with the extracted core | met on the schematic |
-| whole filter from power-up: gain at 200 kHz over gain at 4 MHz, every corner, transistors (`function`) | at least 15 dB | 19.228 dB | ff_hot | schematic OTAs with the extracted core | met on the schematic |
+| whole filter from power-up with the trim pins at the default code 8: gain at 200 kHz over gain at 4 MHz, typical corner with mismatch, transistors (`function_tt`) | at least 20 dB | 23.359 dB | tt sample 7 | schematic OTAs with the extracted core | met on the schematic |
+| whole filter from power-up with the trim pins at the default code 8: gain at 200 kHz over gain at 4 MHz, every corner, transistors (`function`) | at least 15 dB | 19.228 dB | ff_hot | schematic OTAs with the extracted core | met on the schematic |
 | overshoot of the output for a 20 mV input step, transistors (`stability`) | at most 15 % | 4.3693 % | ss_cold | schematic OTAs with the extracted core | met on the schematic |
 | cutoff of the real-number model against the transistors at the same corner and code (`model_agreement`) | at most 3 % | 0.1059 % | ss_cold | real-number model in Icarus against schematic OTAs with the extracted core | met on the schematic |
 | failures of the self-checking trim register bench around the model (`logic_bench`) | at most 0 | 0 | no corner | RTL and real-number model in Icarus | met |
@@ -60,8 +60,8 @@ Figures from `signoff run signoff/lpf.toml` on 2026-12-25 17:56 UTC (SIGNOFF OPE
 | worst setup slack of the routed trim register at the slow and fast corners with a 5% derate (`setup_slack`) | at least 0 ns | 12.642 ns | no corner | routed trim register, sky130hd cells | met |
 | worst hold slack of the routed trim register at the slow and fast corners with a 5% derate (`hold_slack`) | at least 0 ns | 0.1725 ns | no corner | routed trim register, sky130hd cells | met |
 | sigma of the DC output offset against the input over 20 mismatch samples, transistors (`offset_sigma`) | at most 5 mV | 5.9945 mV | tt, sigma of 20 samples | schematic OTAs with the extracted core | missed on the schematic |
-| supply rejection at 1 kHz, vout over vdd, reported, transistors (`psr_1k`) | no limit dB | -81.608 dB | tt | schematic OTAs with the extracted core | measured on the schematic (stretch) |
-| supply rejection at 1 MHz, vout over vdd, reported, transistors (`psr_1meg`) | no limit dB | -49.835 dB | tt | schematic OTAs with the extracted core | measured on the schematic (stretch) |
+| supply rejection at 1 kHz, vout over vdd, reported, transistors (`psr_1k`) | no limit | -82.335 to -79.709 dB | lowest at ff_hot, highest at ss_cold | schematic OTAs with the extracted core | measured on the schematic (stretch) |
+| supply rejection at 1 MHz, vout over vdd, reported, transistors (`psr_1meg`) | no limit | -52.98 to -45.465 dB | lowest at ss_cold, highest at ff_hot | schematic OTAs with the extracted core | measured on the schematic (stretch) |
 
 <!-- end of results -->
 
@@ -69,7 +69,7 @@ The drawn core is signed off on its own by `signoff run signoff/lpf_bias_core.to
 
 The search picks code 9 at tt, 12 at ss_cold and 4 at ff_hot for every sample, so no sample stops near either end of the range. Design figures that are not rows of the specification, and the items that are still open (the output offset, the reference current's mismatch, the output swing at 125 C, the supply current over the tt seeds, the kit's well diode, the second phase with the area of the macro), are recorded in the notes under `doc/` and listed in `signoff/pending`. The records of `make mc`, `make sigma`, `make steps`, `make drift` and `make crossings` are in the notes on corners and mismatch, the trim range, the cutoff drift and the crossings.
 
-The whole sign-off of both configurations, as `.ci/run` runs it, took 11 min of wall time on this machine's 8 cores (`nproc`) on 2026-12-25: 7 min for the rows of `signoff/lpf.toml` and 4 min for its three planted faults. The whole of `.ci/run` on a clean clone with an empty HOME, with both sign-off runs, the four planted faults and the tests, took 12 min 9 s on the same day, and gave the same figures as the run that the results above come from. `signoff/lpf.toml` ends in SIGNOFF OPEN, because the output offset row of the project's own is missed and listed in `signoff/pending`, and `signoff/lpf_bias_core.toml` in SIGNOFF PASS. Only SIGNOFF PASS is signed off.
+The whole of `.ci/run` on a clean clone with an empty HOME, with both sign-off runs, the four planted faults and the tests, took 8 min 55 s of wall time on this machine's 8 cores (`nproc`) on 2026-12-26, and the results above come from its sign-off run of `signoff/lpf.toml`, whose rows took 5 min and whose three planted faults took 3 min. `signoff/lpf.toml` ends in SIGNOFF OPEN, because the output offset row of the project's own is missed and listed in `signoff/pending`, and `signoff/lpf_bias_core.toml` in SIGNOFF PASS. Only SIGNOFF PASS is signed off.
 
 ## Setting up and running
 
