@@ -328,23 +328,16 @@ def source_text(entry, config, run):
     return netlist_phrase(run.cells)
 
 
-def span_of(name, values):
-    """Return the lowest and highest figures of a row, each as (value, place), or None if it has none."""
-    found = [(value, where) for row, where, value, _, _ in values if row == name]
-    if not found:
-        return None
-    return min(found, key=lambda item: item[0]), max(found, key=lambda item: item[0])
-
-
 def reported_text(name, values):
     """Return the figure and place of a row with no limit, as its lowest and highest figures."""
-    span = span_of(name, values)
-    if span is None:
+    found = [(where, value) for row, where, value, _, _ in values if row == name]
+    if not found:
         raise DatasheetError(f"values.csv has no figure of the reported row {name}")
-    (low, low_where), (high, high_where) = span
-    if low == high and low_where == high_where:
-        return f"{low:.5g}", low_where
-    return f"{low:.5g} to {high:.5g}", f"lowest at {low_where}, highest at {high_where}"
+    span = summary.statistics_of(found)
+    if len(found) == 1:
+        return f"{span['least']:.5g}", span["least_at"]
+    return (f"{span['least']:.5g} to {span['greatest']:.5g}",
+            f"lowest at {span['least_at']}, highest at {span['greatest_at']}")
 
 
 def results_lines(entries, config, run, values):
@@ -375,8 +368,8 @@ def provenance_text(run, commit, config):
             f"folder records no date. The datasheet was written at commit {commit} with no local changes to "
             f"tracked files, and those two facts are all that were compared to take the run as current: the run "
             f"folder records no commit. The run simulates {' and '.join(parts)}. The table gives the command's "
-            f"own table.md as it stands, with the netlist of each row beside it, but for a reported row, whose "
-            f"lowest and highest figures and their places are read from the run's values.csv.")
+            f"own table.md as it stands, with the netlist of each row beside it. The figures and places of a "
+            f"reported row are the lowest and highest of its values in the run's values.csv.")
 
 
 def codes_text(codes, config):
