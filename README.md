@@ -67,7 +67,7 @@ Figures from `signoff run signoff/lpf.toml` on 2026-12-26 02:20 UTC (SIGNOFF OPE
 
 The drawn core is signed off on its own by `signoff run signoff/lpf_bias_core.toml` (kind analog): zero DRC errors in the kit's KLayout deck and in Magic's full rules, an LVS match of its 60 devices, and core_settle of at most 0.0026% (ss_cold) on the extracted core alone, with each output loaded by the OTA's bias input. The cell is 92.4 um by 112.0 um, and the planted layout slip fails LVS.
 
-The search picks code 9 at tt, 12 at ss_cold and 4 at ff_hot for every sample, so no sample stops near either end of the range. Design figures that are not rows of the specification, and the items that are still open (the output offset, the reference current's mismatch, the output swing at 125 C, the supply current over the tt seeds, the kit's well diode, the second phase with the area of the macro), are recorded in the notes under `doc/` and listed in `signoff/pending`. The records of `make mc`, `make sigma`, `make steps`, `make drift` and `make crossings` are in the notes on corners and mismatch, the trim range, the cutoff drift and the crossings.
+The search picks code 9 at tt, 12 at ss_cold and 4 at ff_hot for every sample, so no sample stops near either end of the range. Design figures that are not rows of the specification, and the items that are still open (the output offset, the reference current's mismatch, the output swing at 125 C, the supply current over the tt seeds, the supply rejection at 1 MHz, the 40-seed offset record, the kit's well diode, the second phase with the area of the macro), are recorded in the notes under `doc/` and listed in `signoff/pending`. The records of `make mc`, `make sigma`, `make steps`, `make drift` and `make crossings` are in the notes on corners and mismatch, the trim range, the cutoff drift and the crossings.
 
 The whole of `.ci/run` on a clean clone with an empty HOME, with both sign-off runs, the four planted faults and the tests, took 8 min 55 s of wall time on this machine's 8 cores (`nproc`) on 2026-12-26, and the results above come from its sign-off run of `signoff/lpf.toml`, whose rows took 5 min and whose three planted faults took 3 min. `signoff/lpf.toml` ends in SIGNOFF OPEN, because the output offset row of the project's own is missed and listed in `signoff/pending`, and `signoff/lpf_bias_core.toml` in SIGNOFF PASS. Only SIGNOFF PASS is signed off.
 
