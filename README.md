@@ -36,7 +36,7 @@ The datasheet, `doc/datasheet.md`, is written from the same sign-off run by `mak
 
 <!-- results: written by make datasheet -->
 
-Figures from `signoff run signoff/lpf.toml` on 2026-12-26 02:20 UTC (SIGNOFF OPEN), at commit be480f7cece8cea9d6ff9ac7a48df876a22ad257. A row with a limit gives its worst figure and where it lies. A row with no limit is reported, and gives its lowest and highest figures in the run and where each lies.
+Figures from `signoff run signoff/lpf.toml` on 2026-12-26 02:32 UTC (SIGNOFF OPEN), at commit be3f898144686e8f60a5921e93b37b358e672eca. A row with a limit gives its worst figure and where it lies. A row with no limit is reported, and gives its lowest and highest figures in the run and where each lies.
 
 | Row | Limit | Figure | Where | Netlist | Status |
 |---|---|---|---|---|---|
@@ -69,7 +69,7 @@ The drawn core is signed off on its own by `signoff run signoff/lpf_bias_core.to
 
 The search picks code 9 at tt, 12 at ss_cold and 4 at ff_hot for every sample, so no sample stops near either end of the range. Design figures that are not rows of the specification, and the items that are still open (the output offset, the reference current's mismatch, the output swing at 125 C, the supply current over the tt seeds, the supply rejection at 1 MHz, the 40-seed offset record, the kit's well diode, the second phase with the area of the macro), are recorded in the notes under `doc/` and listed in `signoff/pending`. The records of `make mc`, `make sigma`, `make steps`, `make drift` and `make crossings` are in the notes on corners and mismatch, the trim range, the cutoff drift and the crossings.
 
-The whole of `.ci/run` on a clean clone with an empty HOME, with both sign-off runs, the four planted faults and the tests, took 8 min 55 s of wall time on this machine's 8 cores (`nproc`) on 2026-12-26, and the results above come from its sign-off run of `signoff/lpf.toml`, whose rows took 5 min and whose three planted faults took 3 min. `signoff/lpf.toml` ends in SIGNOFF OPEN, because the output offset row of the project's own is missed and listed in `signoff/pending`, and `signoff/lpf_bias_core.toml` in SIGNOFF PASS. Only SIGNOFF PASS is signed off.
+The whole of `.ci/run` on a clean clone with an empty HOME, with both sign-off runs, the four planted faults and the tests, took 8 min 48 s of wall time on this machine's 8 cores (`nproc`) on 2026-12-26, and the results above come from its sign-off run of `signoff/lpf.toml`, whose rows took 5 min and whose three planted faults took 3 min. `signoff/lpf.toml` ends in SIGNOFF OPEN, because the output offset row of the project's own is missed and listed in `signoff/pending`, and `signoff/lpf_bias_core.toml` in SIGNOFF PASS. Only SIGNOFF PASS is signed off.
 
 ## Setting up and running
 

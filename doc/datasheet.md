@@ -34,7 +34,7 @@ The 27 C search of the run chose these codes over its parts.
 
 ## Results
 
-Every figure below comes from the sign-off run in `build/signoff/lpf`, made by `signoff run signoff/lpf.toml`, whose verdict is SIGNOFF OPEN. Its date is the time of its values.csv, 2026-12-26 02:20 UTC, because the run folder records no date. The datasheet was written at commit be480f7cece8cea9d6ff9ac7a48df876a22ad257 with no local changes to tracked files, and those two facts are all that were compared to take the run as current: the run folder records no commit. The run simulates lpf_bias_core from its layout as extracted by Magic (capacitance only) and lpf_ota from its schematic netlist. The table gives the command's own table.md as it stands, with the netlist of each row beside it, but for a reported row, whose lowest and highest figures and their places are read from the run's values.csv.
+Every figure below comes from the sign-off run in `build/signoff/lpf`, made by `signoff run signoff/lpf.toml`, whose verdict is SIGNOFF OPEN. Its date is the time of its values.csv, 2026-12-26 02:32 UTC, because the run folder records no date. The datasheet was written at commit be3f898144686e8f60a5921e93b37b358e672eca with no local changes to tracked files, and those two facts are all that were compared to take the run as current: the run folder records no commit. The run simulates lpf_bias_core from its layout as extracted by Magic (capacitance only) and lpf_ota from its schematic netlist. The table gives the command's own table.md as it stands, with the netlist of each row beside it. The figures and places of a reported row are the lowest and highest of its values in the run's values.csv.
 
 A row with a limit gives its worst figure and where it lies. A row with no limit is reported, and gives its lowest and highest figures in the run and where each lies.
 
@@ -103,10 +103,12 @@ These items of `signoff/pending` are open. No release is cut while a binding row
 | `reference_sigma` | reference current sigma 2.01% over 20 seeds at tt against a 2% budget (make sigma); larger NMOS or PMOS units did not lower it within the scatter of 20 seeds (note on the reference spread) |
 | `ota_swing_budget` | output swing Vs 0.36 V at ss_cold and 125 C against the 0.4 V budget at 1.62 V (ashtrack_lpf architecture, Budgets); 0.45 V at ss_cold and 27 C; the saturation current binds the input bound there, at 304.8 mV (swing bench in signoff run, schematic OTAs, extracted core, input bound note); not yet attempted |
 | `idd_tt_budget` | supply current 49.4 uA at tt and its trimmed code 9 against the 50 uA budget, but 48.2 to 51.6 uA over the ten seeds of make mc (sample 7 highest); the code-15 figure is 116.2 uA (trim range note); not yet attempted |
+| `psr_1meg_budget` | supply rejection at 1 MHz, vout over vdd, -45.5 dB at ff_hot, -49.8 dB at tt and -53.0 dB at ss_cold (psr_1meg in the sign-off run, schematic OTAs, extracted core) against the -60 dB budget at every corner (ashtrack_lpf architecture, Budgets); the OTA's lead capacitors to vdd and the unequal lags of its two mirror paths set it (DR-29), and the repair, weighed with the offset and the phase (DR-35), is not yet attempted |
+| `offset_40_seeds` | not built: make sigma records the output offset over 20 seeds, not the 40-seed figure that stands beside the offset row (DR-30) |
 | `kit_well_diode` | the kit's p-well to deep n-well diode (pw2dn) in the combined model set that signoff simulates has a series resistance of 900e-12 Ohm over its area (rs = 900 in the ngspice set), and that conductance stops the OTA's operating point from converging; the OTA schematic carries the junctions as capacitors worked out from the diode at the planned well outlines, 82 fF on tap and 67 fF on ibl (OTA operating point note) |
-| `lpf_ota_layout` | not built: the OTA is not drawn; signoff/lpf_ota.toml (kind analog, DRC, LVS) and its locked row ota_phase (excess phase of Gm at 1 MHz, lag or lead, at most 1.2 degrees, extracted) are not run; the schematic OTA leads by up to 0.64 degrees at some crossings, which counts against that row once drawn |
+| `lpf_ota_layout` | not built: the OTA is not drawn; signoff/lpf_ota.toml (kind analog, DRC, LVS) and its locked row ota_phase (excess phase of Gm at 1 MHz, lag or lead, at most 1.2 degrees, extracted) are not run; the schematic OTA leads by up to 0.64 degrees at some crossings, which counts against that row once drawn; the drawn OTA must also fit in 4,000 um2 (DR-31), keep its lead in inversion with no plate on a supply (DR-36), and take its degeneration slip as a patch of the layout script (DR-33) |
 | `ota_device_probes` | not built: benches/ota_limits.sp reads the input device's gm and id inside lpf_ota (@m.xota1.xm1), which fails once lpf_ota has its layout key; Is and gm/Id must come from terminal quantities first (DR-25) |
-| `lpf_caps` | not built: the capacitor array is not drawn; signoff/lpf_caps.toml and its locked row cap_ratio (C1/C2 within 1% of 8/3, extracted) are not run |
+| `lpf_caps` | not built: the capacitor array is not drawn; signoff/lpf_caps.toml and its locked row cap_ratio (C1/C2 within 1% of 8/3, extracted) are not run; the swing and model benches must then take C1 and C2 from the lpf_caps that signoff supplies (DR-34) |
 | `lpf_top` | not built: the macro is not drawn; signoff/lpf_top.toml and its locked row top_cutoff (0.9 to 1.1 MHz, extracted macro) are not run, and the macro area against 30,000 um2 is not measured (the drawn bias core alone is 10,347 um2) |
-| `power_down` | not built: the pd input and its rows (supply current with pd high at most 0.1 uA at tt, bias error 20 us after pd falls at most 5%, output recovery time) are not in the circuit or in signoff/lpf.toml |
+| `power_down` | not built: the pd input and its rows (supply current with pd high at most 0.1 uA at tt, bias error 20 us after pd falls at most 5%, output recovery time) are not in the circuit or in signoff/lpf.toml; the recovery from n1 and vout at each rail and the model's drift during power-down (DR-38) are not built, and the mode must land before the drawn macro (DR-37) |
 | `power_down_slip` | not built: the planted power-down slip (the start-up's pd gate on the wrong phase, DR-26) waits for the power-down mode |
